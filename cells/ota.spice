@@ -1,0 +1,40 @@
+.subckt ota VDD VSS INP INN OUTP OUTN SENSEP SENSEN VTUNE VCM VBN VBCN VBCP VBP
+
+* input pair
+* W/L of 1.5 keeps Vgs above 0.3 V at ff_hot, the room that the cascode needs above the tail
+xm1 dp INP sp VSS sg13_lv_nmos w=3u l=2u ng=1
+xm2 dn INN sn VSS sg13_lv_nmos w=3u l=2u ng=1
+
+* pair cascodes
+* a degenerated pair has Gm Rout close to its own gm ro (about 25 here), so the drains are cascoded
+xm1c OUTN VBCN dp VSS sg13_lv_nmos w=20u l=2u ng=2
+xm2c OUTP VBCN dn VSS sg13_lv_nmos w=20u l=2u ng=2
+
+* fixed tails
+* 2 um of width per uA at 4 um length, the density of the bias reference
+xmt1 sp VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2
+xmt2 sn VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2
+
+* triode degeneration
+* W/L of 0.75 gives 12.5 uS near 0.52 V at tt and keeps ss_hot, where the pair's gm caps Gm, within the window
+xmr sp VTUNE sn VSS sg13_lv_nmos w=1.5u l=2u ng=1
+
+* cascoded loads
+* the fixed part carries 2 uA and the common-mode controlled part 3 uA, twice the control diode
+xmpf1 cp VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+xmpf2 cn VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+xmpc1 cp ctrl VDD VDD sg13_lv_pmos w=3u l=1u ng=1
+xmpc2 cn ctrl VDD VDD sg13_lv_pmos w=3u l=1u ng=1
+xmk1 OUTN VBCP cp VDD sg13_lv_pmos w=10u l=1u ng=2
+xmk2 OUTP VBCP cn VDD sg13_lv_pmos w=10u l=1u ng=2
+
+* common-mode feedback
+* the reference side feeds the control diode, so a high output common mode lowers the load current
+xmc1 VDD SENSEP cs VSS sg13_lv_nmos w=2u l=2u ng=1
+xmc2 VDD SENSEN cs VSS sg13_lv_nmos w=2u l=2u ng=1
+xmc3 ctrl VCM cs VSS sg13_lv_nmos w=4u l=2u ng=1
+xmct cs VBN VSS VSS sg13_lv_nmos w=6u l=4u ng=1
+* short devices keep the control node pole far above the loop's crossover
+xmpd ctrl ctrl VDD VDD sg13_lv_pmos w=1.5u l=1u ng=1
+
+.ends ota

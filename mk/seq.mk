@@ -1,0 +1,29 @@
+IVERILOG ?= iverilog
+NGSPICE ?= ngspice
+
+SEQUENCER_BUILD := build/seq
+SEQUENCER_VVP := $(SEQUENCER_BUILD)/megaf_seq.vvp
+SEQUENCER_SMOKE := $(SEQUENCER_BUILD)/smoke
+
+.PHONY: seq seq-smoke
+
+seq: $(SEQUENCER_VVP)
+
+$(SEQUENCER_VVP): rtl/megaf_seq.sv mk/seq.mk
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s megaf_seq -o $@ rtl/megaf_seq.sv
+
+# smoke run
+# The run folder mirrors benches/ and cells/, so the deck's own include works.
+# $ROOT becomes a path relative to the run folder, because ngspice may lower
+# the case of a path in sim_args.
+seq-smoke: $(SEQUENCER_VVP)
+	rm -rf $(SEQUENCER_SMOKE)
+	mkdir -p $(SEQUENCER_SMOKE)/benches $(SEQUENCER_SMOKE)/cells
+	sed 's|\$$ROOT|../../../..|g' cells/sequencer.spice > $(SEQUENCER_SMOKE)/cells/sequencer.spice
+	cp benches/sequencer_smoke.sp $(SEQUENCER_SMOKE)/benches/
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SEQUENCER_SMOKE)/benches/
+	echo 'set num_threads=1' >> $(SEQUENCER_SMOKE)/benches/.spiceinit
+	cd $(SEQUENCER_SMOKE)/benches && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+		$(NGSPICE) -b sequencer_smoke.sp > sequencer_smoke.log 2>&1
+	grep -E '^[a-z_0-9.]+ = [^ ]' $(SEQUENCER_SMOKE)/benches/sequencer_smoke.log
