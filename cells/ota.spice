@@ -11,30 +11,36 @@ xm1c OUTN VBCN dp VSS sg13_lv_nmos w=20u l=2u ng=2
 xm2c OUTP VBCN dn VSS sg13_lv_nmos w=20u l=2u ng=2
 
 * fixed tails
-* 2 um of width per uA at 4 um length, the density of the bias reference
-xmt1 sp VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2
-xmt2 sn VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2
+* five fingers of the bias reference's 2 um width, since 5 um fingers ran 15% high
+xmt1 sp VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=5
+xmt2 sn VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=5
 
 * triode degeneration
 * W/L of 0.75 gives 12.5 uS near 0.52 V at tt and keeps ss_hot, where the pair's gm caps Gm, within the window
 xmr sp VTUNE sn VSS sg13_lv_nmos w=1.5u l=2u ng=1
 
 * cascoded loads
-* the fixed part carries 2 uA and the common-mode controlled part 3 uA, twice the control diode
-xmpf1 cp VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-xmpf2 cn VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-xmpc1 cp ctrl VDD VDD sg13_lv_pmos w=3u l=1u ng=1
-xmpc2 cn ctrl VDD VDD sg13_lv_pmos w=3u l=1u ng=1
+* The fixed part carries 4 uA in fingers of the reference's 2 um and the
+* common-mode controlled part 1 uA, a 1:1 copy of the control diode. A 1:2
+* copy gave 44 degrees of margin on a lightly loaded node.
+xmpf1 cp VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+xmpf2 cn VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+xmpc1 cp ctrl VDD VDD sg13_lv_pmos w=1.5u l=1u ng=1
+xmpc2 cn ctrl VDD VDD sg13_lv_pmos w=1.5u l=1u ng=1
 xmk1 OUTN VBCP cp VDD sg13_lv_pmos w=10u l=1u ng=2
 xmk2 OUTP VBCP cn VDD sg13_lv_pmos w=10u l=1u ng=2
 
 * common-mode feedback
-* the reference side feeds the control diode, so a high output common mode lowers the load current
-xmc1 VDD SENSEP cs VSS sg13_lv_nmos w=2u l=2u ng=1
-xmc2 VDD SENSEN cs VSS sg13_lv_nmos w=2u l=2u ng=1
-xmc3 ctrl VCM cs VSS sg13_lv_nmos w=4u l=2u ng=1
-xmct cs VBN VSS VSS sg13_lv_nmos w=6u l=4u ng=1
+* The reference side feeds the control diode, so a high output common mode
+* lowers the load current. It is two fingers of the sense width to match them.
+xmc1 sense_load SENSEP cs VSS sg13_lv_nmos w=2u l=2u ng=1
+xmc2 sense_load SENSEN cs VSS sg13_lv_nmos w=2u l=2u ng=1
+xmc3 ctrl VCM cs VSS sg13_lv_nmos w=4u l=2u ng=2
+xmct cs VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 * short devices keep the control node pole far above the loop's crossover
 xmpd ctrl ctrl VDD VDD sg13_lv_pmos w=1.5u l=1u ng=1
+* The sense side has a diode equal to the control diode. With its drains on
+* VDD the pair's Vds differed by 0.5 V and the common mode sat 14 mV low.
+xmps sense_load sense_load VDD VDD sg13_lv_pmos w=1.5u l=1u ng=1
 
 .ends ota

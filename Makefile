@@ -1,19 +1,35 @@
+PYTHON ?= python3
 IVERILOG ?= iverilog
 NGSPICE ?= ngspice
+SIGNOFF ?= signoff
 
-SEQUENCER_BUILD := build/seq
-SEQUENCER_VVP := $(SEQUENCER_BUILD)/megaf_seq.vvp
-SEQUENCER_SMOKE := $(SEQUENCER_BUILD)/smoke
+CONFIG := signoff/megaf.toml
+SEQUENCER_VVP := build/seq/megaf_seq.vvp
+SEQUENCER_SMOKE := build/seq/smoke
 
-.PHONY: seq seq-smoke
+.PHONY: all typ test unit ladder seq seq-smoke corners mc layout model clean
+
+all: seq
+
+typ: seq
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+
+test: unit seq
+	$(SIGNOFF) run $(CONFIG)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+ladder:
+	$(PYTHON) model/ladder.py --order 3 --ripple-db 0.5 --gm 12.5e-6 --edge 1e6
 
 seq: $(SEQUENCER_VVP)
 
-$(SEQUENCER_VVP): rtl/megaf_seq.sv mk/seq.mk
+$(SEQUENCER_VVP): rtl/megaf_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s megaf_seq -o $@ rtl/megaf_seq.sv
 
-# smoke run
+# sequencer smoke run
 # The run folder mirrors benches/ and cells/, so the deck's own include works.
 # $ROOT becomes a path relative to the run folder, because ngspice may lower
 # the case of a path in sim_args.
@@ -27,3 +43,10 @@ seq-smoke: $(SEQUENCER_VVP)
 	cd $(SEQUENCER_SMOKE)/benches && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
 		$(NGSPICE) -b sequencer_smoke.sp > sequencer_smoke.log 2>&1
 	grep -E '^[a-z_0-9.]+ = [^ ]' $(SEQUENCER_SMOKE)/benches/sequencer_smoke.log
+
+corners mc layout model:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+MEGAF wake bench: cold start, 100 us asleep, wake, and the slave response from READY on
+
+.include ../cells/ota.spice
+.include ../cells/slave.spice
+.include ../cells/master.spice
+.include ../cells/refgen.spice
+.include ../cells/pd.spice
+.include ../cells/integrator.spice
+.include ../cells/bias.spice
+.include ../cells/clamp.spice
+.include ../cells/refdet.spice
+.include ../cells/sequencer.spice
+.include ../cells/megaf.spice
+.option method=gear reltol=1e-4
+
+* supplies
+* The drivers of REF, RST_N and EN have their own supply, so that the
+* macro's current is read alone.
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+vvdd_drive VDD_DRIVE 0 {vdd}
+
+* reference clock
+* 1 MHz from a kit inverter, so its edges are the 2 ns that a driver gives
+vref_drive ref_drive 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
+xref_driver REF ref_drive VDD_DRIVE VSS sg13g2_inv_1
+
+* reset pulse and enable
+vrst_n_drive rst_n_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+xrst_n_driver RST_N rst_n_drive VDD_DRIVE VSS sg13g2_inv_1
+* high at 3 us, asleep from 150 us to 250 us
+ven_drive en_drive 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 150u 0 150.002u {vdd} 250u {vdd} 250.002u 0)
+xen_driver EN en_drive VDD_DRIVE VSS sg13g2_inv_1
+
+* input at VCM through 1 kOhm per side
+rin_p VCM INP 1k
+rin_n VCM INN 1k
+
+* macro with the rated load
+xmegaf VDD VSS INP INN OUTP OUTN VCM REF EN RST_N READY megaf
+xload_p OUTP VSS cap_cmim w=25.77u l=25.77u
+xload_n OUTN VSS cap_cmim w=25.77u l=25.77u
+
+* slave copy for the response
+* The copy, its bias and the source on its Vtune are measurement fixtures.
+* Their bias stays off during the transient. After it, the source is set by
+* alter to the Vtune that the macro's loop reached, and the copy's response
+* is taken in AC, because a transient cannot give a 0.1 dB edge in this time.
+vvdd_copy VDD_COPY 0 {vdd}
+ven_copy_drive en_copy_drive 0 {vdd}
+xen_copy_driver EN_COPY en_copy_drive VDD_COPY VSS sg13g2_inv_1
+xbias_copy VDD_COPY VSS EN_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY VCM_COPY VDRP_COPY VDRN_COPY VPRESET_COPY bias
+vtune_copy VTUNE_COPY 0 dc 0
+vcopy_p copy_source_p VCM_COPY dc 0 ac 0.5
+vcopy_n copy_source_n VCM_COPY dc 0 ac 0.5 180
+rcopy_p copy_source_p COPY_INP 1k
+rcopy_n copy_source_n COPY_INN 1k
+xslave_copy VDD_COPY VSS COPY_INP COPY_INN COPY_OUTP COPY_OUTN VTUNE_COPY VCM_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY slave
+vclamp_copy CLAMP_COPY 0 0
+xclamp_copy VDD_COPY VSS COPY_OUTP COPY_OUTN CLAMP_COPY clamp
+xload_copy_p COPY_OUTP VSS cap_cmim w=25.77u l=25.77u
+xload_copy_n COPY_OUTN VSS cap_cmim w=25.77u l=25.77u
+
+.control
+set num_threads=1
+save v(VDD) v(EN) v(READY) v(xmegaf.vtune) i(vvdd)
+tran 10n 265u 0 20n
+
+* wake time and sleep current
+let half = v(VDD)[0] / 2
+meas tran wake_time when v(EN)=$&half rise=2
+meas tran ready_time when v(READY)=$&half rise=2
+meas tran vtune_locked avg v(xmegaf.vtune) from=140u to=150u
+meas tran vtune_ready find v(xmegaf.vtune) at=ready_time
+meas tran sleep_current avg i(vvdd) from=200u to=248u
+let ready_us = (ready_time - wake_time) * 1e6
+let sleep_ua = -sleep_current * 1e6
+let droop_mv = (vtune_ready - vtune_locked) * 1e3
+echo "ready_us = $&ready_us"
+echo "sleep_ua = $&sleep_ua"
+echo "vtune_v = $&vtune_ready"
+echo "droop_mv = $&droop_mv"
+set vtune_text = "$&vtune_ready"
+
+* slave response at the Vtune found at READY
+alter ven_copy_drive dc = 0
+alter vtune_copy dc = $vtune_text
+ac dec 400 1e3 2e7
+let gain_db = db((v(copy_outp) - v(copy_outn)) / (v(copy_inp) - v(copy_inn)))
+meas ac dc_gain_db find gain_db at=1e3
+let threshold = dc_gain_db - 0.5
+meas ac edge_hz when gain_db=threshold fall=last
+let wake_edge_mhz = edge_hz / 1e6
+echo "wake_edge_mhz = $&wake_edge_mhz"
+.endc
+
+.end

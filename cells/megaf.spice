@@ -1,0 +1,34 @@
+.subckt megaf VDD VSS INP INN OUTP OUTN VCM REF EN RST_N READY
+
+* bias
+xbias VDD VSS bias_en VBN VBCN VBCP VBP VCM VDRP VDRN VPRESET bias
+
+* sequencer and missing-REF detector
+xsequencer VDD VSS REF EN RST_N ref_ok bias_en preset hold_sequence clamp_sequence ready_sequence sequencer
+xrefdet VDD VSS REF ref_ok refdet
+
+* ref_ok gating
+* The sequencer also resets on a low ref_ok, but only through its bridges.
+* These gates act on the switches directly, whether or not REF runs.
+xhold_gate hold hold_sequence ref_ok VDD VSS sg13g2_and2_1
+xready_gate READY ready_sequence ref_ok VDD VSS sg13g2_and2_1
+xref_lost ref_lost ref_ok VDD VSS sg13g2_inv_1
+xclamp_gate clamp clamp_sequence ref_lost VDD VSS sg13g2_or2_1
+
+* tuning loop
+* The detector's OUTP rises when the master is fast, so it feeds the
+* integrator's inverting input.
+xrefgen VDD VSS REF VDRP VDRN DRP DRN PH PHB refgen
+xmaster VDD VSS DRP DRN master_p master_n VTUNE VCM VBN VBCN VBCP VBP master
+xpd VDD VSS master_p master_n PH PHB filter_p filter_n pd
+xintegrator VDD VSS filter_n filter_p VTUNE VPRESET hold preset VBN VBCN VBCP VBP integrator
+
+* filter
+xslave VDD VSS INP INN OUTP OUTN VTUNE VCM VBN VBCN VBCP VBP slave
+xclamp VDD VSS OUTP OUTN clamp clamp
+
+* wire estimates
+* Vtune runs to all twelve OTAs across the macro.
+cw_vtune VTUNE VSS 100f
+
+.ends megaf
