@@ -65,25 +65,34 @@ ac dec 50 1 1e10
 
 * loop gain and phase margin
 * The returned common mode over the injected one, negated, is the loop gain.
-* A unit without a crossover voids the run, because its meas then fails.
+* A failed meas keeps its old value, so each crossover starts at zero, and a
+* unit without a crossover withholds pm_deg.
 let worst = 1000
+let voided = 0
 foreach unit low_light high_light low_heavy high_heavy
   let loop_gain = -(v({$unit}_p) + v({$unit}_n)) / (v({$unit}_sp) + v({$unit}_sn))
   let loop_db = db(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
+  let crossover = 0
   meas ac crossover when loop_db=0 fall=1
-  meas ac phase_at_crossover find loop_phase at=crossover
-  let margin = 180 + phase_at_crossover
-  let crossover_mhz = crossover / 1e6
-  let dc_loop = loop_db[0]
-  echo "cm_loop_db_$unit = $&dc_loop"
-  echo "crossover_mhz_$unit = $&crossover_mhz"
-  echo "pm_deg_$unit = $&margin"
-  if margin < worst
-    let worst = margin
+  if crossover = 0
+    let voided = 1
+  else
+    meas ac phase_at_crossover find loop_phase at=crossover
+    let margin = 180 + phase_at_crossover
+    let crossover_mhz = crossover / 1e6
+    let dc_loop = loop_db[0]
+    echo "cm_loop_db_$unit = $&dc_loop"
+    echo "crossover_mhz_$unit = $&crossover_mhz"
+    echo "pm_deg_$unit = $&margin"
+    if margin < worst
+      let worst = margin
+    end
   end
 end
-echo "pm_deg = $&worst"
+if voided = 0
+  echo "pm_deg = $&worst"
+end
 
 * Gm Rout at the window ends
 let gain_low = mag((v(gain_low_p) - v(gain_low_n)) / (v(gain_in_p) - v(gain_in_n)))

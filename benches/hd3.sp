@@ -79,12 +79,14 @@ alter vtune dc = $&vtune_quadrature
 echo "vtune_v = $&vtune_quadrature"
 
 * transient over five input periods after 10 us of settling
+* The stop is one step short of 35 us, so that the uniform grid holds
+* exactly five periods and no repeated end sample.
 save v(outp) v(outn) v(vcm) v(xslave.n1p) v(xslave.n1n)
 + v(xslave.xgin1.sp) v(xslave.xgin1.sn) v(xslave.xrs.sp) v(xslave.xrs.sn)
 + v(xslave.xg12.sp) v(xslave.xg12.sn) v(xslave.xg21.sp) v(xslave.xg21.sn)
 + v(xslave.xg23.sp) v(xslave.xg23.sn) v(xslave.xg32.sp) v(xslave.xg32.sn)
 + v(xslave.xrl.sp) v(xslave.xrl.sn)
-tran 10n 35u 10u 10n
+tran 10n 34.99u 10u 10n
 
 * third harmonic by correlation
 * The window holds exactly five periods on a uniform grid, so the two

@@ -63,6 +63,7 @@ xload_copy_n COPY_OUTN VSS cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(VDD) v(EN) v(READY) v(xmegaf.vtune) i(vvdd)
++ v(copy_inp) v(copy_inn) v(copy_outp) v(copy_outn)
 tran 10n 165u 0 20n
 
 * cold start and supply
@@ -124,7 +125,7 @@ let band = 0.01 / $band_text
 let vtune_error = abs(v(xmegaf.vtune) - $vtune_text)
 meas tran settle_time when vtune_error=band cross=last
 let settle_us = (settle_time - $en_text) * 1e6
-let cold_start_us = (settle_time > $ready_text) ? settle_us : ready_us
+let cold_start_us = (settle_time gt $ready_text) ? settle_us : ready_us
 echo "settle_us = $&settle_us"
 echo "cold_start_us = $&cold_start_us"
 .endc

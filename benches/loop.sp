@@ -14,10 +14,11 @@ vvss VSS 0 0
 vvdd_drive VDD_DRIVE 0 {vdd}
 
 * reference clock
-* The stimulus moves from 1 MHz to 1.02 MHz at 80 us, a rising edge of both.
+* The stimulus moves from 1 MHz to 1.02 MHz at 80 us. Both drives fall at
+* 80 us, since the fast one starts there, so the switch makes no glitch.
 vref_slow ref_slow 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
-vref_fast ref_fast 0 pulse({vdd} 0 0.5u 2n 2n 0.488u 0.98039u)
-bref_drive ref_drive 0 v = time < 79.9u ? v(ref_slow) : v(ref_fast)
+vref_fast ref_fast 0 pulse({vdd} 0 80u 2n 2n 0.488u 0.98039u)
+bref_drive ref_drive 0 v = time < 79.99u ? v(ref_slow) : v(ref_fast)
 xref_driver REF ref_drive VDD_DRIVE VSS sg13g2_inv_1
 
 * sequencer stand-in
@@ -61,10 +62,11 @@ while count < 118
   if excursion > peak
     let peak = excursion
   end
-  let sample_time = sample_time + 1.0196u
+  let sample_time = sample_time + 0.98039u
   let count = count + 1
 end
 * a response that never passes its final value has no overshoot
+* A dead loop gives no step, and then no figure is printed.
 let overshoot_pct = (peak - 1) * 100
 if overshoot_pct < 0
   let overshoot_pct = 0
@@ -72,7 +74,9 @@ end
 let step_mv = step * 1e3
 echo "vtune_v = $&vtune_before"
 echo "vtune_step_mv = $&step_mv"
-echo "overshoot_pct = $&overshoot_pct"
+if abs(step) > 1m
+  echo "overshoot_pct = $&overshoot_pct"
+end
 .endc
 
 .end

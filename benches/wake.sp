@@ -64,6 +64,7 @@ xload_copy_n COPY_OUTN VSS cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(VDD) v(EN) v(READY) v(xmegaf.vtune) i(vvdd)
++ v(copy_inp) v(copy_inn) v(copy_outp) v(copy_outn)
 tran 10n 265u 0 20n
 
 * wake time and sleep current

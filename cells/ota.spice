@@ -11,13 +11,17 @@ xm1c OUTN VBCN dp VSS sg13_lv_nmos w=20u l=2u ng=2
 xm2c OUTP VBCN dn VSS sg13_lv_nmos w=20u l=2u ng=2
 
 * fixed tails
-* five fingers of the bias reference's 2 um width, since 5 um fingers ran 15% high
+* Five fingers of the bias reference's 2 um width, since 5 um fingers ran
+* 15% high. Tails of 2 uA linearise the cell, but then the pair's gm at
+* ss_hot cannot reach the slave's Gm.
 xmt1 sp VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=5
 xmt2 sn VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=5
 
 * triode degeneration
-* W/L of 0.75 gives 12.5 uS near 0.52 V at tt and keeps ss_hot, where the pair's gm caps Gm, within the window
-xmr sp VTUNE sn VSS sg13_lv_nmos w=1.5u l=2u ng=1
+* W/L of 2 keeps the ss_hot lock near 0.66 V, low enough for the
+* integrator's output stage. At W/L of 1 ss_hot locked at 0.89 V, where the
+* integrator's A0 is 30.
+xmr sp VTUNE sn VSS sg13_lv_nmos w=4u l=2u ng=1
 
 * cascoded loads
 * The fixed part carries 4 uA in fingers of the reference's 2 um and the

@@ -1,0 +1,80 @@
+Missing-REF detector: gaps with REF stopped low and high, return, supply current
+
+.include ../cells/refdet.spice
+
+* supply
+* The detector has its own supply source, so that its current is measured
+* alone. It ramps up in 1 us, as at power-up, which also runs the start-up.
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+vdetector_supply detector_supply 0 pwl(0 0 1u {vdd})
+
+* reference clock
+* REF rises at 0.25 us and then every 1 us. The drive holds REF low from the
+* falling edge at 9.75 us to the rising edge at 18.25 us, and high from the
+* rising edge at 27.25 us to the falling edge at 35.75 us.
+vref_pulse ref_pulse 0 pulse({vdd} 0 0.25u 2n 2n 0.498u 1u)
+bref_drive ref_drive 0 v = (time > 10u && time < 18u) ? {vdd} :
++ (time > 27.5u && time < 35.5u) ? 0 : v(ref_pulse)
+xref_driver REF ref_drive VDD VSS sg13g2_inv_1
+
+* detector and its load
+xdetector detector_supply VSS REF REF_OK refdet
+xload ref_ok_load REF_OK VDD VSS sg13g2_buf_1
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 2n 46u
+let half = v(VDD)[0] / 2
+
+* gap and return times
+* A failed meas keeps its old value, so every figure starts at -1.
+let gap_low_s = -1
+let gap_high_s = -1
+let return_low_s = -1
+let return_high_s = -1
+meas tran gap_low_s trig v(REF) val=$&half fall=1 td=9.5u targ v(REF_OK) val=$&half fall=1 td=9.5u
+meas tran return_low_s trig v(REF) val=$&half rise=1 td=18u targ v(REF_OK) val=$&half rise=1 td=18u
+meas tran gap_high_s trig v(REF) val=$&half rise=1 td=27u targ v(REF_OK) val=$&half fall=1 td=27u
+meas tran return_high_s trig v(REF) val=$&half fall=1 td=35.5u targ v(REF_OK) val=$&half rise=1 td=35.5u
+
+* glitch check while REF runs
+meas tran ok_min_first min v(REF_OK) from=2u to=9.75u
+meas tran ok_min_second min v(REF_OK) from=21u to=27.25u
+meas tran ok_min_third min v(REF_OK) from=39u to=46u
+let ok_min = min(ok_min_first, min(ok_min_second, ok_min_third))
+meas tran ok_max_low max v(REF_OK) from=15u to=18u
+meas tran ok_max_high max v(REF_OK) from=33u to=35.5u
+
+* supply current
+* Running windows hold five REF cycles each. Stopped windows run from the last
+* REF edge to the return, so they include the trip of REF_OK.
+meas tran run_first avg i(vdetector_supply) from=4u to=9u
+meas tran run_third avg i(vdetector_supply) from=40u to=45u
+meas tran stop_low avg i(vdetector_supply) from=9.75u to=18u
+meas tran stop_high avg i(vdetector_supply) from=27.25u to=35.5u
+meas tran return_low avg i(vdetector_supply) from=18u to=24u
+
+* figures
+let gap_low_us = gap_low_s * 1e6
+let gap_high_us = gap_high_s * 1e6
+let return_low_us = return_low_s * 1e6
+let return_high_us = return_high_s * 1e6
+let supply_na = -1e9 * min(run_first, run_third)
+let stopped_na = -1e9 * min(stop_low, stop_high)
+let return_na = -1e9 * return_low
+let ref_ok_running_min = ok_min
+let ref_ok_stopped_max = max(ok_max_low, ok_max_high)
+echo "gap_low_us = $&gap_low_us"
+echo "gap_high_us = $&gap_high_us"
+echo "return_low_us = $&return_low_us"
+echo "return_high_us = $&return_high_us"
+echo "supply_na = $&supply_na"
+echo "stopped_na = $&stopped_na"
+echo "return_na = $&return_na"
+echo "ref_ok_running_min = $&ref_ok_running_min"
+echo "ref_ok_stopped_max = $&ref_ok_stopped_max"
+.endc
+
+.end

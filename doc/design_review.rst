@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and the failing cases below
+were found by working them through the plan. The fixes are part of the
+architecture as built. The last column names the bench, row or run that
+covers each case. A case whose test is not built yet says so, and the test is
+listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A unit OTA with Gm Rout of 40 pulls the locked edge to about 0.87 MHz,
+       and even Gm Rout of 200 leaves it 2% low.
+     - high
+     - The input pair and the loads are cascoded with long channels, and the
+       ladder capacitors and Cm are sized with the measured node loading.
+     - cmfb bench prints ``gm_rout_low`` and ``gm_rout_high`` at the window
+       ends. Rows edge and mismatch_edge at every corner.
+   * - F2
+     - A master section made of a single OTA fed back to its own input is a
+       conductance, so the detector sees the square wave at any Vtune.
+     - high
+     - Each master section is an input OTA and a fed-back OTA, 12 unit OTAs in
+       all.
+     - quadrature bench prints each section's gain and phase at 1 MHz.
+   * - F3
+     - NMOS beta falls 3.6 times from -40 C to 125 C, so a window sized at one
+       temperature rails at the other.
+     - high
+     - The triode size is chosen so that the slow hot corner locks under the
+       window top of VDD - 0.1 V.
+     - lock bench prints ``vtune_v`` at every corner. The README gives its
+       distance to the window ends.
+   * - F4
+     - A stopped REF freezes drive and commutation, Vtune slews to a rail, and
+       the REF-clocked sequencer keeps READY high.
+     - high
+     - refdet flags a gap of more than 3 us. Its ref_ok opens the hold switch
+       and lowers READY through kit gates, and it resets the sequencer so that
+       the return of REF takes the cold path.
+     - refdet block bench. Sequencer smoke run with REF stopped awake. The
+       whole-macro run with REF stopped for 20 us is not built yet.
+   * - F5
+     - A wake allowed after 1024 sleeping cycles meets a 10% Vtune droop.
+     - medium
+     - Hold limit of 128 cycles, sleep count kept over short wakes.
+     - rows wake_edge and wake_ready. Sequencer smoke run.
+   * - F6
+     - The rated 1 pF load on each output moves the edge to 0.966 MHz when
+       C3 ignores it.
+     - medium
+     - C3 is reduced by the 0.5 pF differential of the load.
+     - lock, wake, quadrature and hd3 benches carry 1 pF cap_cmim on each
+       output.
+   * - F7
+     - 380 um2 input devices and an integrator A0 of 300 spend 2.0% and more
+       of the edge budget on loop offset.
+     - medium
+     - About 690 um2 per integrator input device and A0 of at least 2000 over
+       the window.
+     - integrator block bench prints A0 at three output levels. The model's
+       residual tuning error is not built yet.
+   * - F8
+     - At ss_cold the tails sag to 0.06 V on the negative signal peak.
+     - medium
+     - VCM comes from a replica of the input device that tracks Vgs, and the
+       input common mode is kept within 30 mV.
+     - hd3 bench prints ``vcm_v`` and ``tail_vds_min_v``.
+   * - F9
+     - The edge budget was summed to 5.2% instead of 4.6% locked and 5.6% at
+       wake.
+     - medium
+     - Totals corrected and kept apart.
+     - rows model_yield and wake_edge.
+   * - F10
+     - At an OTA noise factor near 5 the output noise is about 160 uVrms at
+       ff_hot.
+     - stretch
+     - None yet.
+     - quadrature bench prints ``noise_uvrms`` from .noise.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - REF returns with EN high after a loss, and READY rises on a detuned
+       filter without a preset.
+     - high
+     - A low ref_ok resets the whole sequencer, and its release is
+       synchronised to REF, so a returning REF starts the cold path.
+     - Sequencer smoke run, lost REF with EN high. Whole-macro case not built
+       yet.
+   * - R2
+     - A window top of 0.98 V leaves the integrator's cascoded output no
+       headroom at ss_hot.
+     - medium
+     - See the results in the README. The slave locks at ss_hot below the top,
+       and the integrator's A0 is measured at its upper output level.
+     - integrator block bench at ss_hot, lock bench at ss_hot.
+   * - R3
+     - The detector's filter loads the master's last section and moves the
+       lock by about 6%.
+     - high
+     - Cm is sized with the filter and the integrator gates in place, and the
+       quadrature bench carries the same load.
+     - quadrature bench. The model's term for the load is not built yet.
+   * - R4
+     - REF stops together with EN, and the sequencer never reaches sleep.
+     - high
+     - A low ref_ok resets the sequencer to its sleep state, which lowers
+       bias_en without REF.
+     - Sequencer smoke run. Whole-macro case not built yet.
+   * - R5
+     - Two 100 us sleeps with a 45 us wake between them take the cold path on
+       the second wake.
+     - medium
+     - The sleep count is halved for every 10 cycles run with the hold switch
+       closed.
+     - Sequencer bench with repeated sleeps, not built yet.

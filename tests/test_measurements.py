@@ -1,0 +1,315 @@
+import math
+
+import pytest
+
+from bench_control import MeasurementError, group, preamble, run, split_groups
+
+UNITS = ["low_light", "high_light", "low_heavy", "high_heavy"]
+REFERENCE = 2 * math.pi * 1e6
+SLOPE = 12.5e-3
+CAPACITANCE = 1e-9
+
+
+def chebyshev_attenuation_db(ratio, ripple_db=0.5):
+    epsilon_squared = 10 ** (ripple_db / 10) - 1
+    chebyshev = 4 * ratio**3 - 3 * ratio
+    return 10 * math.log10(1 + epsilon_squared * chebyshev**2)
+
+
+def detector(ratio, harmonics=999):
+    total = 0.0
+    for k in range(1, harmonics + 1, 2):
+        total += (1 / (1 + 1j * k * ratio) ** 2).real / k**2
+    return total
+
+
+def detector_null():
+    # ratio of the reference to w0 where the detector output is zero
+    low, high = 0.5, 2.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if detector(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def phase_margin_deg(gain, first, second):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        crossover = math.sqrt(low * high)
+        magnitude = gain / math.sqrt((1 + (crossover / first) ** 2) * (1 + (crossover / second) ** 2))
+        if magnitude > 1:
+            low = crossover
+        else:
+            high = crossover
+    return 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+
+
+def whole_control(deck):
+    preamble_lines, groups = split_groups(deck)
+    lines = list(preamble_lines)
+    for label in groups:
+        lines += group(deck, label)
+    return lines
+
+
+# group extraction
+
+def test_groups_run_to_the_next_label():
+    lines = group("loop.sp", "Vtune sampled once a reference period")
+    assert "* a response that never passes its final value has no overshoot" in lines
+    assert any(line.strip() == 'echo "overshoot_pct = $&overshoot_pct"' for line in lines)
+    lines = group("quadrature.sp", "quadrature by bisection")
+    assert lines[-1] == 'echo "vtune_v = $&vtune_quadrature"'
+    assert "* master sections at the reference" not in lines
+    assert preamble("cmfb.sp") == ["set num_threads=1", "ac dec 50 1 1e10"]
+
+
+def test_hd3_bisection_is_the_tested_one():
+    label = "quadrature by bisection"
+    assert group("hd3.sp", label) == group("quadrature.sp", label)
+
+
+def test_unknown_label_raises():
+    with pytest.raises(MeasurementError):
+        group("lock.sp", "slave response")
+
+
+# edge, ripple and attenuation
+
+@pytest.mark.parametrize("edge_mhz", [1.0, 2.0])
+def test_slave_response(edge_mhz):
+    figures = run(["chebyshev_ladder.sp"], group("quadrature.sp", "slave response"), {"edge": f"{edge_mhz}meg"})
+    assert figures["edge_mhz"] == pytest.approx(edge_mhz, rel=0.005)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["ripple_db"] == pytest.approx(0.5, abs=0.02)
+    assert figures["atten_5mhz_db"] == pytest.approx(chebyshev_attenuation_db(5 / edge_mhz), abs=0.3)
+
+
+@pytest.mark.parametrize("vtune", [0.5, 1.0])
+def test_locked_copy_response_and_tuning_slope(vtune):
+    # The copy's edge is 1.00 MHz at 0.5 V and proportional to Vtune.
+    control = [f'set vtune_text = "{vtune}"']
+    control += group("lock.sp", "locked response of the copy") + group("lock.sp", "tuning slope")
+    figures = run(["tunable_ladder.sp", "locked_copy.sp"], control)
+    assert figures["edge_mhz"] == pytest.approx(2 * vtune, rel=0.005)
+    assert figures["ripple_db"] == pytest.approx(0.5, abs=0.02)
+    assert figures["atten_5mhz_db"] == pytest.approx(chebyshev_attenuation_db(5 / (2 * vtune)), abs=0.3)
+    assert figures["kt_per_v"] == pytest.approx(1 / vtune, rel=0.01)
+
+
+def test_flat_response_has_no_edge():
+    figures = run(["resistive_divider.sp"], group("quadrature.sp", "slave response"))
+    with pytest.raises(MeasurementError):
+        figures["edge_mhz"]
+
+
+def test_missing_output_has_no_edge():
+    figures = run(["source_only.sp"], group("quadrature.sp", "slave response"))
+    with pytest.raises(MeasurementError):
+        figures["edge_mhz"]
+
+
+# quadrature by bisection
+
+def test_quadrature_bisection():
+    control = group("quadrature.sp", "quadrature by bisection") + group("quadrature.sp", "master sections at the reference")
+    figures = run(["tuned_master.sp"], control, {"polarity": 1})
+    expected = REFERENCE * CAPACITANCE / (SLOPE * detector_null())
+    assert 0.3 < expected < 1.0
+    assert figures["vtune_v"] == pytest.approx(expected, rel=0.005)
+    ratio = REFERENCE * CAPACITANCE / (SLOPE * figures["vtune_v"])
+    section_phase = -math.degrees(math.atan(ratio))
+    assert figures["section1_phase_deg"] == pytest.approx(section_phase, abs=0.2)
+    assert figures["section2_phase_deg"] == pytest.approx(section_phase, abs=0.2)
+    assert figures["master_phase_deg"] == pytest.approx(2 * section_phase, abs=0.4)
+    assert figures["section1_gain_db"] == pytest.approx(-10 * math.log10(1 + ratio**2), abs=0.05)
+
+
+def test_inverted_master_runs_to_the_top():
+    # A polarity of -1 inverts the second section, as swapped outputs would.
+    # The bisection then moves away from the null on every step, and its first
+    # step at 0.65 V is above the null, so it ends at the top of its interval.
+    figures = run(["tuned_master.sp"], group("quadrature.sp", "quadrature by bisection"), {"polarity": -1})
+    expected = REFERENCE * CAPACITANCE / (SLOPE * detector_null())
+    assert figures["vtune_v"] > 0.99
+    assert figures["vtune_v"] != pytest.approx(expected, rel=0.005)
+
+
+# third harmonic by correlation
+
+def hd3_control():
+    transient = group(
+        "hd3.sp",
+        "transient over five input periods after 10 us of settling",
+        keep=lambda line: line.startswith("tran "),
+    )
+    return transient + group("hd3.sp", "third harmonic by correlation")
+
+
+@pytest.mark.parametrize(
+    "first, third_dbc, first_phase, third_phase, expected_dbc",
+    [
+        (0.075, -46, 0, 0, -46),
+        (0.075, -30, 0, 0, -30),
+        (0.075 * 10 ** (-46 / 20), 46, 0, 0, 46),
+        (0.075, -46, 90, 270, -46),
+        (0.075, -46, 40, 200, -46),
+    ],
+    ids=["46_dbc", "30_dbc", "swapped", "cosine_fundamental", "shifted_fundamental"],
+)
+def test_third_harmonic(first, third_dbc, first_phase, third_phase, expected_dbc):
+    # The slave shifts the phase of the fundamental, and the figure must not depend on it.
+    params = {
+        "first": first,
+        "third": first * 10 ** (third_dbc / 20),
+        "first_phase": first_phase,
+        "third_phase": third_phase,
+    }
+    figures = run(["harmonic_output.sp"], hd3_control(), params)
+    assert figures["hd3_dbc"] == pytest.approx(expected_dbc, abs=0.2)
+    assert figures["output_peak_mv"] == pytest.approx(first * 1e3, rel=0.002)
+
+
+def test_flat_output_has_no_third_harmonic():
+    params = {"first": 0, "third": 0, "first_phase": 0, "third_phase": 0}
+    figures = run(["harmonic_output.sp"], hd3_control(), params)
+    with pytest.raises(MeasurementError):
+        figures["hd3_dbc"]
+
+
+def test_missing_output_has_no_third_harmonic():
+    figures = run(["source_only.sp"], hd3_control())
+    with pytest.raises(MeasurementError):
+        figures["hd3_dbc"]
+
+
+# loop gain and phase margin
+
+def loop_params(gains, seconds):
+    params = {}
+    for unit, gain, second in zip(UNITS, gains, seconds):
+        params[f"gain_{unit}"] = gain
+        params[f"second_{unit}"] = second
+    return params
+
+
+def cmfb_control():
+    return preamble("cmfb.sp") + group("cmfb.sp", "loop gain and phase margin")
+
+
+@pytest.mark.parametrize(
+    "seconds",
+    [[0.5e6, 1e6, 2e6, 4e6], [4e6, 2e6, 1e6, 0.5e6], [2e6, 4e6, 0.5e6, 1e6]],
+    ids=["worst_first", "worst_last", "worst_third"],
+)
+def test_phase_margin_is_the_worst(seconds):
+    gains = [1e3] * 4
+    figures = run(["two_pole_loops.sp"], cmfb_control(), loop_params(gains, seconds))
+    margins = [phase_margin_deg(gain, 1e3, second) for gain, second in zip(gains, seconds)]
+    for unit, margin in zip(UNITS, margins):
+        assert figures[f"pm_deg_{unit}"] == pytest.approx(margin, abs=1)
+        assert figures[f"cm_loop_db_{unit}"] == pytest.approx(60, abs=0.1)
+    assert figures["pm_deg"] == pytest.approx(min(margins), abs=1)
+
+
+@pytest.mark.parametrize("position", [0, 3], ids=["first_unit", "last_unit"])
+def test_loop_without_crossover_voids_the_margin(position):
+    gains = [1e3] * 4
+    gains[position] = 0.5
+    figures = run(["two_pole_loops.sp"], cmfb_control(), loop_params(gains, [0.5e6, 1e6, 2e6, 4e6]))
+    with pytest.raises(MeasurementError):
+        figures["pm_deg"]
+
+
+def test_gm_rout_at_the_window_ends():
+    figures = run(["gain_stages.sp"], ["ac dec 50 1 1e10"] + group("cmfb.sp", "Gm Rout at the window ends"))
+    assert figures["gm_rout_low"] == pytest.approx(50, rel=0.001)
+    assert figures["gm_rout_high"] == pytest.approx(100, rel=0.001)
+
+
+# Vtune sampled once a reference period
+
+def loop_control():
+    return preamble("loop.sp") + group("loop.sp", "Vtune sampled once a reference period")
+
+
+@pytest.mark.parametrize("overshoot", [0.15, 0.30])
+@pytest.mark.parametrize("step", [0.01, -0.01], ids=["up", "down"])
+def test_overshoot(overshoot, step):
+    figures = run(["vtune_second_order.sp"], loop_control(), {"overshoot": overshoot, "step": step, "ripple": 0})
+    assert figures["overshoot_pct"] == pytest.approx(100 * overshoot, abs=1)
+    assert figures["vtune_step_mv"] == pytest.approx(1e3 * step, rel=0.01)
+
+
+@pytest.mark.parametrize("step", [0.01, -0.01], ids=["up", "down"])
+def test_first_order_has_no_overshoot(step):
+    figures = run(["vtune_first_order.sp"], loop_control(), {"step": step, "ripple": 0})
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1)
+
+
+def test_overshoot_ignores_ripple_at_the_reference_period():
+    # The ripple is 5 percent of the step. After the step it runs at 1.02 MHz and
+    # passes zero at 80 us, so one sample a reference period sees none of it.
+    figures = run(["vtune_second_order.sp"], loop_control(), {"overshoot": 0.15, "step": 0.01, "ripple": 0.0005})
+    assert figures["overshoot_pct"] == pytest.approx(15, abs=1)
+
+
+def test_first_order_with_ripple_has_no_overshoot():
+    figures = run(["vtune_first_order.sp"], loop_control(), {"step": 0.01, "ripple": 0.0005})
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1)
+
+
+def test_flat_vtune_has_no_overshoot_figure():
+    figures = run(["vtune_first_order.sp"], loop_control(), {"step": 0, "ripple": 0})
+    with pytest.raises(MeasurementError):
+        figures["overshoot_pct"]
+
+
+def test_missing_vtune_fails():
+    with pytest.raises(MeasurementError):
+        run(["source_only.sp"], loop_control())["overshoot_pct"]
+
+
+# cold start
+
+@pytest.mark.parametrize("ready_us, cold_start_us", [(20, 36.888), (60, 57.0)], ids=["settling_later", "ready_later"])
+def test_cold_start_is_the_later_time(ready_us, cold_start_us):
+    # The stand-in's Vtune leaves 0.3 V at 3 us and settles to 0.5 V with a 10 us
+    # time constant. The band text is the tuning slope that the copy gives at
+    # 0.5 V, 2 per volt, so the band is 5 mV, reached 10 us ln 40 after 3 us.
+    control = preamble("lock.sp") + group("lock.sp", "cold start and supply")
+    control += ['set band_text = "2"'] + group("lock.sp", "settling to 1% of lock")
+    figures = run(["cold_start.sp"], control, {"ready_time": f"{ready_us}u", "tau": "10u"})
+    assert figures["supply_ua"] == pytest.approx(100, rel=0.001)
+    assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["ready_us"] == pytest.approx(ready_us - 3, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(36.888, abs=0.05)
+    assert figures["cold_start_us"] == pytest.approx(cold_start_us, abs=0.05)
+
+
+def test_lock_control_section():
+    # every step of the deck in its order, the copy tuned by the Vtune reached
+    figures = run(
+        ["tunable_ladder.sp", "locked_copy.sp", "cold_start.sp"],
+        whole_control("lock.sp"),
+        {"ready_time": "20u", "tau": "10u"},
+    )
+    assert figures["edge_mhz"] == pytest.approx(1.0, rel=0.005)
+    assert figures["kt_per_v"] == pytest.approx(2.0, rel=0.01)
+    assert figures["cold_start_us"] == pytest.approx(36.888, abs=0.1)
+
+
+def test_wake_control_section():
+    # The stand-in's Vtune droops from 0.5 V by 4 mV while asleep.
+    figures = run(
+        ["tunable_ladder.sp", "locked_copy.sp", "wake_cycle.sp"],
+        whole_control("wake.sp"),
+        {"ready_time": "254u"},
+    )
+    assert figures["ready_us"] == pytest.approx(4, abs=0.01)
+    assert figures["sleep_ua"] == pytest.approx(0.5, rel=0.01)
+    assert figures["droop_mv"] == pytest.approx(-4, abs=0.01)
+    assert figures["wake_edge_mhz"] == pytest.approx(0.992, rel=0.005)
