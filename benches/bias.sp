@@ -2,7 +2,7 @@ MEGAF bias start-up from enable and from a supply ramp, loaded by 12 unit OTAs
 
 .include ../cells/bias.spice
 .include ../cells/ota.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies of the enable copy
 * The bias, its loads and the drivers each have their own source, so the bias current is read alone.

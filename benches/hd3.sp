@@ -7,7 +7,7 @@ MEGAF hd3 bench: slave distortion with the master at quadrature
 .include ../cells/integrator.spice
 .include ../cells/clamp.spice
 .include ../cells/bias.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supply and enable
 vvdd VDD 0 {vdd}

@@ -44,7 +44,7 @@ xgain VDD_GAIN 0 gain_inp VCM gain_out VPRESET VDD_GAIN 0 VBN VBCN VBCP VBP inte
 
 * transconductance circuit
 * Vtune held by a source, which takes the output current.
-vgm_tune gm_tune 0 0.65
+vgm_tune gm_tune 0 0.56
 vgm_ac gm_inp VCM dc 0 ac 1
 xgm VDD_GM 0 gm_inp VCM gm_tune VPRESET VDD_GM 0 VBN VBCN VBCP VBP integrator
 
@@ -59,35 +59,59 @@ xhold_driver hold_ctl hold_drive VDD 0 sg13g2_inv_1
 * The output is parked on Vpreset, equal to Vtune, while the hold is open.
 xhold VDD_HOLD 0 VCM VCM hold_tune VPRESET hold_ctl preset_ctl VBN VBCN VBCP VBP integrator
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
 save gain_out gain_inp VCM i(vgm_tune) hold_tune i(vvdd_hold)
 
-* gain at the three outputs
-* The target moves in steps, so that each operating point starts from the last.
-op
-let offset_uv = 1e6 * (v(gain_inp) - v(VCM))
-print offset_uv
+* gain and offset at three outputs
+* The servo holds the output at each target, across the lock span of Vtune,
+* and the input that it needs there is the offset. A DC sweep of the input
+* is no substitute, since it can stay on a railed branch past the balance.
+* The target moves in steps, so that each operating point starts from the
+* last. Each plot keeps its own vectors, so the figures pass on as strings.
+foreach step 0.6 0.55 0.5 0.45 0.4
+  alter vtarget dc = $step
+  op
+end
+let offset_low_uv = 1e6 * (v(gain_inp) - v(VCM))
+set offset_low = "$&offset_low_uv"
+ac lin 1 10m 10m
+let a0_low = mag(v(gain_out))
+print a0_low
+foreach step 0.45 0.5 0.56
+  alter vtarget dc = $step
+  op
+end
+let offset_mid_uv = 1e6 * (v(gain_inp) - v(VCM))
+set offset_mid = "$&offset_mid_uv"
 ac lin 1 10m 10m
 let a0_mid = mag(v(gain_out))
 let gm_us = 1e6 * mag(i(vgm_tune))
 print a0_mid gm_us
-foreach step 0.7 0.75 0.8 0.85
+foreach step 0.62 0.68 0.72
   alter vtarget dc = $step
   op
 end
+let offset_high_uv = 1e6 * (v(gain_inp) - v(VCM))
+set offset_high = "$&offset_high_uv"
 ac lin 1 10m 10m
 let a0_high = mag(v(gain_out))
 print a0_high
-foreach step 0.6 0.55 0.5 0.45
-  alter vtarget dc = $step
-  op
+
+* worst offset
+let offset_low_uv = $offset_low
+let offset_mid_uv = $offset_mid
+let offset_high_uv = $offset_high
+let offset_uv = offset_mid_uv
+if abs(offset_low_uv) > abs(offset_uv)
+  let offset_uv = offset_low_uv
 end
-ac lin 1 10m 10m
-let a0_low = mag(v(gain_out))
-print a0_low
+if abs(offset_high_uv) > abs(offset_uv)
+  let offset_uv = offset_high_uv
+end
+print offset_low_uv offset_mid_uv offset_high_uv offset_uv
 
 * leakage, kick and current
 * Leakage is positive when Vtune falls. The kick is taken 0.5 us after the

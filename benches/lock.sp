@@ -11,12 +11,14 @@ MEGAF lock bench: cold start of the whole macro, then the locked slave response
 .include ../cells/refdet.spice
 .include ../cells/sequencer.spice
 .include ../cells/megaf.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies
 * The drivers of REF, RST_N and EN have their own supply, so that the
-* macro's current is read alone.
-vvdd VDD 0 {vdd}
+* macro's current is read alone. The macro's supply ramps up in 1 us, and the
+* transient starts from that power-up rather than from an operating point,
+* which the self-biased blocks leave ambiguous.
+vvdd VDD 0 pwl(0 0 1u {vdd})
 vvss VSS 0 0
 vvdd_drive VDD_DRIVE 0 {vdd}
 
@@ -26,7 +28,7 @@ vref_drive ref_drive 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
 xref_driver REF ref_drive VDD_DRIVE VSS sg13g2_inv_1
 
 * reset pulse and enable
-vrst_n_drive rst_n_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vrst_n_drive rst_n_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 xrst_n_driver RST_N rst_n_drive VDD_DRIVE VSS sg13g2_inv_1
 ven_drive en_drive 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
 xen_driver EN en_drive VDD_DRIVE VSS sg13g2_inv_1
@@ -42,9 +44,11 @@ xload_n OUTN VSS cap_cmim w=25.77u l=25.77u
 
 * slave copy for the response
 * The copy, its bias and the source on its Vtune are measurement fixtures.
-* Their bias stays off during the transient. After it, the source is set by
-* alter to the Vtune that the macro's loop reached, and the copy's response
-* is taken in AC, because a transient cannot give a 0.1 dB edge in this time.
+* Their bias stays off during the transient. After it, benches/slave_copy.py
+* runs this netlist again without the macro, sets the source by alter to the
+* Vtune that the macro's loop reached, and takes the copy's response in AC.
+* The macro cannot stay in that run, because the sequencer's Icarus process
+* serves one analysis only.
 vvdd_copy VDD_COPY 0 {vdd}
 ven_copy_drive en_copy_drive 0 {vdd}
 xen_copy_driver EN_COPY en_copy_drive VDD_COPY VSS sg13g2_inv_1
@@ -63,11 +67,11 @@ xload_copy_n COPY_OUTN VSS cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(VDD) v(EN) v(READY) v(xmegaf.vtune) i(vvdd)
-+ v(copy_inp) v(copy_inn) v(copy_outp) v(copy_outn)
-tran 10n 165u 0 20n
+tran 10n 165u 0 20n uic
 
 * cold start and supply
-let half = v(VDD)[0] / 2
+meas tran supply_level find v(VDD) at=10u
+let half = supply_level / 2
 meas tran en_time when v(EN)=$&half rise=1
 meas tran ready_time when v(READY)=$&half rise=1
 meas tran vtune_final avg v(xmegaf.vtune) from=150u to=165u
@@ -80,54 +84,11 @@ echo "vtune_v = $&vtune_final"
 echo "vtune_ripple_mv = $&vtune_ripple_mv"
 echo "supply_ua = $&supply_ua"
 echo "ready_us = $&ready_us"
-set tran_plot = $curplot
-set vtune_text = "$&vtune_final"
-set en_text = "$&en_time"
-set ready_text = "$&ready_time"
+echo "en_time_s = $&en_time"
+echo "ready_time_s = $&ready_time"
 
-* locked response of the copy
-alter ven_copy_drive dc = 0
-alter vtune_copy dc = $vtune_text
-ac dec 400 1e3 2e7
-let gain_db = db((v(copy_outp) - v(copy_outn)) / (v(copy_inp) - v(copy_inn)))
-meas ac dc_gain_db find gain_db at=1e3
-let threshold = dc_gain_db - 0.5
-meas ac edge_hz when gain_db=threshold fall=last
-meas ac peak_db max gain_db from=1e3 to=edge_hz
-meas ac dip_db min gain_db from=1e3 to=edge_hz
-meas ac gain_5mhz_db find gain_db at=5e6
-let edge_mhz = edge_hz / 1e6
-let ripple_db = peak_db - dip_db
-let atten_5mhz_db = dc_gain_db - gain_5mhz_db
-echo "edge_mhz = $&edge_mhz"
-echo "dc_gain_db = $&dc_gain_db"
-echo "ripple_db = $&ripple_db"
-echo "atten_5mhz_db = $&atten_5mhz_db"
-set edge_text = "$&edge_hz"
-
-* tuning slope
-* A 10 mV step of the copy's Vtune gives K_t, which turns 1% of edge into a
-* Vtune band for the settling time.
-let vtune_step = $vtune_text + 0.01
-alter vtune_copy dc = $&vtune_step
-ac dec 400 1e3 2e7
-let gain_step_db = db((v(copy_outp) - v(copy_outn)) / (v(copy_inp) - v(copy_inn)))
-meas ac dc_step_db find gain_step_db at=1e3
-let threshold_step = dc_step_db - 0.5
-meas ac edge_step_hz when gain_step_db=threshold_step fall=last
-let slope_per_v = (edge_step_hz / $edge_text - 1) / 0.01
-echo "kt_per_v = $&slope_per_v"
-set band_text = "$&slope_per_v"
-
-* settling to 1% of lock
-setplot $tran_plot
-let band = 0.01 / $band_text
-let vtune_error = abs(v(xmegaf.vtune) - $vtune_text)
-meas tran settle_time when vtune_error=band cross=last
-let settle_us = (settle_time - $en_text) * 1e6
-let cold_start_us = (settle_time gt $ready_text) ? settle_us : ready_us
-echo "settle_us = $&settle_us"
-echo "cold_start_us = $&cold_start_us"
+* vtune record for the copy run
+write vtune.raw v(xmegaf.vtune)
 .endc
 
 .end

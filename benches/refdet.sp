@@ -22,7 +22,7 @@ xref_driver REF ref_drive VDD VSS sg13g2_inv_1
 xdetector detector_supply VSS REF REF_OK refdet
 xload ref_ok_load REF_OK VDD VSS sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 tran 2n 46u

@@ -11,12 +11,14 @@ MEGAF wake bench: cold start, 100 us asleep, wake, and the slave response from R
 .include ../cells/refdet.spice
 .include ../cells/sequencer.spice
 .include ../cells/megaf.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies
 * The drivers of REF, RST_N and EN have their own supply, so that the
-* macro's current is read alone.
-vvdd VDD 0 {vdd}
+* macro's current is read alone. The macro's supply ramps up in 1 us, and the
+* transient starts from that power-up rather than from an operating point,
+* which the self-biased blocks leave ambiguous.
+vvdd VDD 0 pwl(0 0 1u {vdd})
 vvss VSS 0 0
 vvdd_drive VDD_DRIVE 0 {vdd}
 
@@ -26,7 +28,7 @@ vref_drive ref_drive 0 pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
 xref_driver REF ref_drive VDD_DRIVE VSS sg13g2_inv_1
 
 * reset pulse and enable
-vrst_n_drive rst_n_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vrst_n_drive rst_n_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 xrst_n_driver RST_N rst_n_drive VDD_DRIVE VSS sg13g2_inv_1
 * high at 3 us, asleep from 150 us to 250 us
 ven_drive en_drive 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 150u 0 150.002u {vdd} 250u {vdd} 250.002u 0)
@@ -43,9 +45,11 @@ xload_n OUTN VSS cap_cmim w=25.77u l=25.77u
 
 * slave copy for the response
 * The copy, its bias and the source on its Vtune are measurement fixtures.
-* Their bias stays off during the transient. After it, the source is set by
-* alter to the Vtune that the macro's loop reached, and the copy's response
-* is taken in AC, because a transient cannot give a 0.1 dB edge in this time.
+* Their bias stays off during the transient. After it, benches/slave_copy.py
+* runs this netlist again without the macro, sets the source by alter to the
+* Vtune found at READY, and takes the copy's response in AC. The macro cannot
+* stay in that run, because the sequencer's Icarus process serves one
+* analysis only.
 vvdd_copy VDD_COPY 0 {vdd}
 ven_copy_drive en_copy_drive 0 {vdd}
 xen_copy_driver EN_COPY en_copy_drive VDD_COPY VSS sg13g2_inv_1
@@ -64,11 +68,11 @@ xload_copy_n COPY_OUTN VSS cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(VDD) v(EN) v(READY) v(xmegaf.vtune) i(vvdd)
-+ v(copy_inp) v(copy_inn) v(copy_outp) v(copy_outn)
-tran 10n 265u 0 20n
+tran 10n 265u 0 20n uic
 
 * wake time and sleep current
-let half = v(VDD)[0] / 2
+meas tran supply_level find v(VDD) at=10u
+let half = supply_level / 2
 meas tran wake_time when v(EN)=$&half rise=2
 meas tran ready_time when v(READY)=$&half rise=2
 meas tran vtune_locked avg v(xmegaf.vtune) from=140u to=150u
@@ -81,18 +85,6 @@ echo "ready_us = $&ready_us"
 echo "sleep_ua = $&sleep_ua"
 echo "vtune_v = $&vtune_ready"
 echo "droop_mv = $&droop_mv"
-set vtune_text = "$&vtune_ready"
-
-* slave response at the Vtune found at READY
-alter ven_copy_drive dc = 0
-alter vtune_copy dc = $vtune_text
-ac dec 400 1e3 2e7
-let gain_db = db((v(copy_outp) - v(copy_outn)) / (v(copy_inp) - v(copy_inn)))
-meas ac dc_gain_db find gain_db at=1e3
-let threshold = dc_gain_db - 0.5
-meas ac edge_hz when gain_db=threshold fall=last
-let wake_edge_mhz = edge_hz / 1e6
-echo "wake_edge_mhz = $&wake_edge_mhz"
 .endc
 
 .end

@@ -94,31 +94,33 @@ xmi VDRN VCM scm VSS sg13_lv_nmos w=3u l=2u ng=1
 xrs scm VSS VSS rppd w=0.5u l=73.3u b=0
 
 * transconductance replica for the preset
-* The unit OTA's pair, cascodes, tails and triode device, driven 40 mV either side of VCM. The
-* loop sets VPRESET where the pair's currents differ by the 2 uA that GS1 and GS2 source, which
-* is 12.5 uS. That current and the 80 mV both come from the summed reference, so the target
-* scales with 1/R of the rppd corner only.
-xgta sa VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=5
-xgtb sb VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=5
-xgma ga tp sa VSS sg13_lv_nmos w=3u l=2u ng=1
-xgmb gb tn sb VSS sg13_lv_nmos w=3u l=2u ng=1
-xgr sa VPRESET sb VSS sg13_lv_nmos w=4u l=2u ng=1
-xgca VPRESET VBCN ga VSS sg13_lv_nmos w=20u l=2u ng=2
-xgcb db VBCN gb VSS sg13_lv_nmos w=20u l=2u ng=2
-xgs1 VPRESET pref VDD VDD sg13_lv_pmos w=4u l=4u ng=2
-xgs2 VPRESET pc VDD VDD sg13_lv_pmos w=4u l=4u ng=2
-xgpb db db gv VDD sg13_lv_pmos w=16u l=4u ng=8
-xgpa VPRESET db gv VDD sg13_lv_pmos w=16u l=4u ng=8
+* Three units of the OTA's pair, cascodes, tails and triode device in parallel, driven 40 mV
+* either side of VCM. The loop sets VPRESET where the pair's currents differ by the 6 uA that
+* GS1 and GS2 source, which is 3 x 12.5 uS. That current and the 80 mV both come from the summed
+* reference, so the target scales with 1/R of the rppd corner only. The 6 uA is also what
+* VPRESET can source into the 40 pF of Ctune. A single unit gave 2 uA, which left Vtune at
+* 0.2 V after the 8 us preset, below the triode threshold.
+xgta sa VBN VSS VSS sg13_lv_nmos w=30u l=4u ng=15
+xgtb sb VBN VSS VSS sg13_lv_nmos w=30u l=4u ng=15
+xgma ga tp sa VSS sg13_lv_nmos w=9u l=2u ng=3
+xgmb gb tn sb VSS sg13_lv_nmos w=9u l=2u ng=3
+xgr sa VPRESET sb VSS sg13_lv_nmos w=12u l=2u ng=3
+xgca VPRESET VBCN ga VSS sg13_lv_nmos w=60u l=2u ng=6
+xgcb db VBCN gb VSS sg13_lv_nmos w=60u l=2u ng=6
+xgs1 VPRESET pref VDD VDD sg13_lv_pmos w=12u l=4u ng=6
+xgs2 VPRESET pc VDD VDD sg13_lv_pmos w=12u l=4u ng=6
+xgpb db db gv VDD sg13_lv_pmos w=48u l=4u ng=24
+xgpa VPRESET db gv VDD sg13_lv_pmos w=48u l=4u ng=24
 * The replica leaked 67 nA at ff_hot through its mirror when off, so the mirror has a header.
-xgh gv enb VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1
+xgh gv enb VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3
 
 * decoupling
 * 4.9 pF each keeps the 5 fC of a switched 50 fF master input near 1 mV
 xcm VCM VSS cap_cmim w=57u l=57u
 xcp VDRP VSS cap_cmim w=57u l=57u
 xcn VDRN VSS cap_cmim w=57u l=57u
-* 2.4 pF sets the dominant pole of the replica loop
-xcv VPRESET VSS cap_cmim w=40u l=40u
+* 4.9 pF sets the dominant pole of the replica loop
+xcv VPRESET VSS cap_cmim w=57u l=57u
 
 * wire estimates
 * about 50 fF of routing on each bias line to the OTAs

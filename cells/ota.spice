@@ -35,12 +35,17 @@ xmk1 OUTN VBCP cp VDD sg13_lv_pmos w=10u l=1u ng=2
 xmk2 OUTP VBCP cn VDD sg13_lv_pmos w=10u l=1u ng=2
 
 * common-mode feedback
-* The reference side feeds the control diode, so a high output common mode
-* lowers the load current. It is two fingers of the sense width to match them.
-xmc1 sense_load SENSEP cs VSS sg13_lv_nmos w=2u l=2u ng=1
-xmc2 sense_load SENSEN cs VSS sg13_lv_nmos w=2u l=2u ng=1
-xmc3 ctrl VCM cs VSS sg13_lv_nmos w=4u l=2u ng=2
-xmct cs VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+* Two pairs each compare one output with VCM, and their reference sides feed
+* the control diode. Their summed current has no term in the square of the
+* differential swing, so the output common mode stays still under signal.
+* A single pair sensing both outputs moved it at twice the signal frequency,
+* and the next unit's triode turned that into third harmonic.
+xmc1 sense_load SENSEP cs1 VSS sg13_lv_nmos w=2u l=2u ng=1
+xmc3 ctrl VCM cs1 VSS sg13_lv_nmos w=2u l=2u ng=1
+xmct1 cs1 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xmc2 sense_load SENSEN cs2 VSS sg13_lv_nmos w=2u l=2u ng=1
+xmc4 ctrl VCM cs2 VSS sg13_lv_nmos w=2u l=2u ng=1
+xmct2 cs2 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 * short devices keep the control node pole far above the loop's crossover
 xmpd ctrl ctrl VDD VDD sg13_lv_pmos w=1.5u l=1u ng=1
 * The sense side has a diode equal to the control diode. With its drains on

@@ -97,8 +97,11 @@ class Figures:
         return f"stdout:\n{self.stdout[-2000:]}\nstderr:\n{self.stderr[:2000]}"
 
 
-def run(cases, control, params=None, title="measurement test"):
-    """Run a deck of case files and control lines, and return its figures."""
+def run(cases, control, params=None, title="measurement test", keep=None):
+    """Run a deck of case files and control lines, and return its figures.
+
+    With keep, the run takes place in that folder, whose deck and log are
+    left there as run.sp and run.log."""
     circuit = []
     for name, value in (params or {}).items():
         circuit.append(f".param {name} = {value}")
@@ -106,8 +109,9 @@ def run(cases, control, params=None, title="measurement test"):
         circuit.extend((CASES / case).read_text().splitlines())
     text = "\n".join([title, *circuit, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with tempfile.TemporaryDirectory() as folder:
-        deck = pathlib.Path(folder) / "test.sp"
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = pathlib.Path(keep or scratch)
+        deck = folder / ("run.sp" if keep else "test.sp")
         deck.write_text(text)
         result = subprocess.run(
             ["ngspice", "-b", deck.name],
@@ -117,6 +121,8 @@ def run(cases, control, params=None, title="measurement test"):
             text=True,
             timeout=120,
         )
+        if keep:
+            (folder / "run.log").write_text(result.stdout + result.stderr)
     figures = Figures(result.stdout, result.stderr, result.returncode)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice returned {result.returncode}\n{figures.log()}")

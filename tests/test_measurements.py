@@ -1,8 +1,13 @@
 import math
+import sys
 
 import pytest
 
-from bench_control import MeasurementError, group, preamble, run, split_groups
+from bench_control import BENCHES, MeasurementError, group, preamble, run, split_groups
+
+sys.path.insert(0, str(BENCHES))
+
+import slave_copy  # noqa: E402
 
 UNITS = ["low_light", "high_light", "low_heavy", "high_heavy"]
 REFERENCE = 2 * math.pi * 1e6
@@ -92,7 +97,7 @@ def test_slave_response(edge_mhz):
 def test_locked_copy_response_and_tuning_slope(vtune):
     # The copy's edge is 1.00 MHz at 0.5 V and proportional to Vtune.
     control = [f'set vtune_text = "{vtune}"']
-    control += group("lock.sp", "locked response of the copy") + group("lock.sp", "tuning slope")
+    control += group("slave_copy.sp", "locked response of the copy") + group("slave_copy.sp", "tuning slope")
     figures = run(["tunable_ladder.sp", "locked_copy.sp"], control)
     assert figures["edge_mhz"] == pytest.approx(2 * vtune, rel=0.005)
     assert figures["ripple_db"] == pytest.approx(0.5, abs=0.02)
@@ -252,7 +257,7 @@ def test_first_order_has_no_overshoot(step):
 
 def test_overshoot_ignores_ripple_at_the_reference_period():
     # The ripple is 5 percent of the step. After the step it runs at 1.02 MHz and
-    # passes zero at 80 us, so one sample a reference period sees none of it.
+    # passes zero at 80.5 us, so one sample a reference period sees none of it.
     figures = run(["vtune_second_order.sp"], loop_control(), {"overshoot": 0.15, "step": 0.01, "ripple": 0.0005})
     assert figures["overshoot_pct"] == pytest.approx(15, abs=1)
 
@@ -275,41 +280,106 @@ def test_missing_vtune_fails():
 
 # cold start
 
+LOCK_TO_COPY = ['set vtune_text = "$&vtune_final"', 'set en_text = "$&en_time"', 'set ready_text = "$&ready_time"']
+
+
 @pytest.mark.parametrize("ready_us, cold_start_us", [(20, 36.888), (60, 57.0)], ids=["settling_later", "ready_later"])
 def test_cold_start_is_the_later_time(ready_us, cold_start_us):
     # The stand-in's Vtune leaves 0.3 V at 3 us and settles to 0.5 V with a 10 us
     # time constant. The band text is the tuning slope that the copy gives at
     # 0.5 V, 2 per volt, so the band is 5 mV, reached 10 us ln 40 after 3 us.
     control = preamble("lock.sp") + group("lock.sp", "cold start and supply")
-    control += ['set band_text = "2"'] + group("lock.sp", "settling to 1% of lock")
+    control += group("lock.sp", "vtune record for the copy run") + LOCK_TO_COPY
+    control += ['set band_text = "2"'] + group("slave_copy.sp", "settling to 1% of lock")
     figures = run(["cold_start.sp"], control, {"ready_time": f"{ready_us}u", "tau": "10u"})
     assert figures["supply_ua"] == pytest.approx(100, rel=0.001)
     assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
-    assert figures["ready_us"] == pytest.approx(ready_us - 3, abs=0.01)
     assert figures["settle_us"] == pytest.approx(36.888, abs=0.05)
     assert figures["cold_start_us"] == pytest.approx(cold_start_us, abs=0.05)
+    assert figures["ready_us"] == pytest.approx(ready_us - 3, abs=0.01)
 
 
-def test_lock_control_section():
-    # every step of the deck in its order, the copy tuned by the Vtune reached
-    figures = run(
-        ["tunable_ladder.sp", "locked_copy.sp", "cold_start.sp"],
-        whole_control("lock.sp"),
-        {"ready_time": "20u", "tau": "10u"},
-    )
-    assert figures["edge_mhz"] == pytest.approx(1.0, rel=0.005)
-    assert figures["kt_per_v"] == pytest.approx(2.0, rel=0.01)
-    assert figures["cold_start_us"] == pytest.approx(36.888, abs=0.1)
+# slave copy runs
+
+def copy_run(cases, deck, params, folder, monkeypatch):
+    # The first run stands for the bench's own deck, the second for its post script.
+    figures = run(cases, whole_control(deck), params, keep=folder)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return figures
 
 
-def test_wake_control_section():
+def run_copy(arguments, capsys):
+    status = slave_copy.main(arguments)
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def test_lock_through_the_copy(tmp_path, monkeypatch, capsys):
+    figures = copy_run(["tunable_ladder.sp", "locked_copy.sp", "cold_start.sp"], "lock.sp",
+                       {"ready_time": "20u", "tau": "10u"}, tmp_path, monkeypatch)
+    assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
+    status, out, err = run_copy([str(BENCHES / "slave_copy.sp"), "vtune_text=vtune_v", "en_text=en_time_s",
+                                 "ready_text=ready_time_s"], capsys)
+    assert status == 0, err
+    copied = slave_copy.figures(out)
+    assert copied["edge_mhz"] == pytest.approx(1.0, rel=0.005)
+    assert copied["kt_per_v"] == pytest.approx(2.0, rel=0.01)
+    assert copied["cold_start_us"] == pytest.approx(36.888, abs=0.1)
+    assert "xmegaf" not in (tmp_path / "copy.sp").read_text().lower().split(".control")[0].replace("xmegaf.", "")
+
+
+def test_wake_through_the_copy(tmp_path, monkeypatch, capsys):
     # The stand-in's Vtune droops from 0.5 V by 4 mV while asleep.
-    figures = run(
-        ["tunable_ladder.sp", "locked_copy.sp", "wake_cycle.sp"],
-        whole_control("wake.sp"),
-        {"ready_time": "254u"},
-    )
+    figures = copy_run(["tunable_ladder.sp", "locked_copy.sp", "wake_cycle.sp"], "wake.sp",
+                       {"ready_time": "254u"}, tmp_path, monkeypatch)
     assert figures["ready_us"] == pytest.approx(4, abs=0.01)
     assert figures["sleep_ua"] == pytest.approx(0.5, rel=0.01)
     assert figures["droop_mv"] == pytest.approx(-4, abs=0.01)
-    assert figures["wake_edge_mhz"] == pytest.approx(0.992, rel=0.005)
+    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    assert status == 0, err
+    assert slave_copy.figures(out)["wake_edge_mhz"] == pytest.approx(0.992, rel=0.005)
+
+
+def write_run(folder, log, deck=None):
+    (folder / "run.log").write_text(log)
+    (folder / "run.sp").write_text(deck or "title\nxmegaf a b megaf\nr1 a 0 1k\n.control\ntran 1n 1u\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize(
+    "log",
+    ["supply_ua = 100\n", "vtune_v = \n", "vtune_v = abc\n", "vtune_v = nan\n", "vtune_v = 0.5\nvtune_v = 0.6\n"],
+    ids=["missing", "empty", "garbled", "not_finite", "two_values"],
+)
+def test_copy_refuses_a_bad_run_log(log, tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    assert status != 0
+    assert out == ""
+    assert "slave copy" in err
+
+
+@pytest.mark.parametrize(
+    "deck",
+    ["title\nr1 a 0 1k\n.control\n.endc\n.end\n", "title\nxmegaf a megaf\nxmegaf b megaf\n.control\n.endc\n.end\n"],
+    ids=["no_macro", "two_macros"],
+)
+def test_copy_needs_one_macro(deck, tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "vtune_v = 0.5\n", deck)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    assert status != 0 and out == ""
+
+
+@pytest.mark.parametrize("setting", ["vtune_text", "=vtune_v", "vtune_text="], ids=["no_sign", "no_variable", "no_figure"])
+def test_copy_refuses_a_bad_setting(setting, tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "vtune_v = 0.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), setting], capsys)
+    assert status != 0 and out == ""
+
+
+def test_copy_needs_its_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    assert status != 0 and out == ""
