@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry records a failure met while the first circuit was designed, with
-its cause and its fix. Figures are from schematic simulations at the corner
-named, with ideal bias sources unless the bias cell is named.
+its cause and its fix. The figures come from the schematic, in the design
+runs of each block at the corner named, which are not kept. The figures of
+the finished circuit are those of the README.
 
 Unit OTA
 --------
@@ -41,12 +42,16 @@ Tuning window at ss_hot
    0.66 V.
 
 HD3 of the slave
-   At lock the triode device runs in weak or moderate inversion, where its
-   current grows like a hyperbolic sine of its drain-source voltage. HD3 of
-   the slave is about -31 dBc at the typical corner. Tails of 2 uA per side
-   let the pair's compression cancel most of it (-39.7 dBc at tt, -38.4 dBc
-   at ss_cold), but the pair's gm at ss_hot then cannot reach the slave's
-   Gm. The row is open, and the attempts are recorded in runs/attempts.
+   With one CMFB pair sensing both outputs, the sense devices run in weak
+   inversion and their summed current grows with the square of the
+   differential swing. The output common mode then moved at twice the signal
+   frequency, and the next unit's triode device, whose conductance follows
+   its source voltage exponentially, turned that into third harmonic. HD3 was
+   about -31 dBc at the typical corner. Two pairs, each comparing one output
+   with VCM, have no such term, and HD3 fell below -40 dBc at every corner.
+   Lower tail currents, which let the pair's compression cancel the triode's
+   expansion, were tried first and gave -39.7 dBc at tt, but the pair's gm
+   at ss_hot could then no longer reach the slave's Gm.
 
 Common-mode level
    The plan put VCM near 0.78 V on the assumption of an input pair Vgs near
@@ -72,11 +77,46 @@ Operating point of the whole macro
    The self-biased refdet and the beta multiplier left ngspice without an
    operating point for the whole macro, in gmin and source stepping and in
    the transient fallback. A shunt of 1 TOhm on every node (the simulator
-   option rshunt) gives the solver a path and adds about 1 pA at 1 V, far
-   below the 1.1 nA leakage budget of Vtune.
+   option rshunt) lets the block benches and mismatch samples converge and
+   adds about 1 pA at 1 V, far below the 1.1 nA leakage budget of Vtune. The
+   whole-macro benches start instead from a 1 us supply ramp with the
+   transient's initial conditions, which is the macro's real power-up.
+
+Preset of Vtune
+   The first preset replica could source 2 uA, so the 8 us preset left the
+   40 pF of Ctune at 0.2 V, below the triode threshold. The master then had no
+   gain and the loop drifted down to 0.1 V. Three replica units in parallel
+   source 6 uA and bring Vtune to Vpreset within the preset window.
+
+Integrator latch
+   The mirror-cascode boosters returned their current through the mirror's
+   degeneration resistors. When the output was driven low the booster turned
+   off, the degeneration voltage fell and the mirror held the output low,
+   which showed as a 4.8 mV hysteresis in a DC sweep. The boosters now return
+   to VSS.
+
+Hold switch
+   A series NMOS and PMOS hold switch left the PMOS near its threshold at the
+   lock voltage, and the ripple that it rectified put Vtune 30 mV above the
+   integrator output. The hold switch is a transmission gate.
 
 Benches
 -------
+
+Sequencer in AC runs
+   The sequencer runs in Icarus through d_cosim, whose Icarus process serves
+   one analysis only. The AC runs after the lock transient then warned of
+   mismatched ports and voided the run. The benches now write Vtune to a raw
+   file, and benches/slave_copy.py runs the same netlist again without the
+   macro for the slave copy's AC response and the settling time.
+
+Loop bench stimulus
+   The loop bench's preset drive was inverted, so the preset switch stayed
+   closed after the cold start and held Vtune near Vpreset. The bench showed
+   a lock 12 mV off quadrature and 40% overshoot until the drive was
+   corrected. Its change of reference frequency also slipped half a period,
+   which kicked Vtune the wrong way, and is now made where both drives are
+   high.
 
 Measurement slips caught by the measurement tests
    The hd3 window held one repeated sample at its end, which let the

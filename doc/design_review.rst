@@ -26,7 +26,8 @@ First review
      - The input pair and the loads are cascoded with long channels, and the
        ladder capacitors and Cm are sized with the measured node loading.
      - cmfb bench prints ``gm_rout_low`` and ``gm_rout_high`` at the window
-       ends. Rows edge and mismatch_edge at every corner.
+       ends. Rows edge and mismatch_edge at every corner. Gm Rout stays under
+       200 at the hot corners and is listed as open.
    * - F2
      - A master section made of a single OTA fed back to its own input is a
        conductance, so the detector sees the square wave at any Vtune.
@@ -49,8 +50,9 @@ First review
      - refdet flags a gap of more than 3 us. Its ref_ok opens the hold switch
        and lowers READY through kit gates, and it resets the sequencer so that
        the return of REF takes the cold path.
-     - refdet block bench. Sequencer smoke run with REF stopped awake. The
-       whole-macro run with REF stopped for 20 us is not built yet.
+     - refdet block bench, sequencer smoke run with REF stopped awake, and
+       the refstop bench, which stops REF for 20 us in the whole macro (rows
+       refstop_ready_low, refstop_cold_path and refstop_edge).
    * - F5
      - A wake allowed after 1024 sleeping cycles meets a 10% Vtune droop.
      - medium
@@ -108,15 +110,14 @@ Second review
      - high
      - A low ref_ok resets the whole sequencer, and its release is
        synchronised to REF, so a returning REF starts the cold path.
-     - Sequencer smoke run, lost REF with EN high. Whole-macro case not built
-       yet.
+     - Sequencer smoke run and the refstop bench, lost REF with EN high.
    * - R2
      - A window top of 0.98 V leaves the integrator's cascoded output no
        headroom at ss_hot.
      - medium
-     - See the results in the README. The slave locks at ss_hot below the top,
-       and the integrator's A0 is measured at its upper output level.
-     - integrator block bench at ss_hot, lock bench at ss_hot.
+     - The OTA's triode size puts the ss_hot lock at 0.54 V, under the 0.72 V
+       up to which the integrator keeps A0 above 2000 at ss_hot.
+     - integrator block bench at ss_hot, lock bench at every corner.
    * - R3
      - The detector's filter loads the master's last section and moves the
        lock by about 6%.
