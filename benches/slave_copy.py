@@ -73,7 +73,8 @@ def settings_from(arguments, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Runs a bench's slave copy without the macro, at the Vtune that the macro's run reached.")
-    parser.add_argument("control", type=pathlib.Path, help="file holding the copy's .control section")
+    parser.add_argument("--control", type=pathlib.Path, action="append", required=True,
+                        help="file holding a .control section for the copy, run in the order given")
     parser.add_argument("settings", nargs="+", help="VARIABLE=FIGURE, a control variable set from a figure of the run")
     arguments = parser.parse_args(argv)
 
@@ -81,7 +82,7 @@ def main(argv=None):
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         run_deck = (folder / "run.sp").read_text()
         run_log = (folder / "run.log").read_text()
-        control = control_lines(arguments.control.read_text())
+        control = [line for path in arguments.control for line in control_lines(path.read_text())]
         settings = settings_from(arguments.settings, figures(run_log))
         (folder / "copy.sp").write_text(copy_deck(run_deck, control, settings))
     except (KeyError, OSError, CopyError) as error:

@@ -97,7 +97,7 @@ def test_slave_response(edge_mhz):
 def test_locked_copy_response_and_tuning_slope(vtune):
     # The copy's edge is 1.00 MHz at 0.5 V and proportional to Vtune.
     control = [f'set vtune_text = "{vtune}"']
-    control += group("slave_copy.sp", "locked response of the copy") + group("slave_copy.sp", "tuning slope")
+    control += group("copy_response.sp", "locked response of the copy") + group("copy_settling.sp", "tuning slope")
     figures = run(["tunable_ladder.sp", "locked_copy.sp"], control)
     assert figures["edge_mhz"] == pytest.approx(2 * vtune, rel=0.005)
     assert figures["ripple_db"] == pytest.approx(0.5, abs=0.02)
@@ -290,7 +290,7 @@ def test_cold_start_is_the_later_time(ready_us, cold_start_us):
     # 0.5 V, 2 per volt, so the band is 5 mV, reached 10 us ln 40 after 3 us.
     control = preamble("lock.sp") + group("lock.sp", "cold start and supply")
     control += group("lock.sp", "vtune record for the copy run") + LOCK_TO_COPY
-    control += ['set band_text = "2"'] + group("slave_copy.sp", "settling to 1% of lock")
+    control += ['set band_text = "2"'] + group("copy_settling.sp", "settling to 1% of lock")
     figures = run(["cold_start.sp"], control, {"ready_time": f"{ready_us}u", "tau": "10u"})
     assert figures["supply_ua"] == pytest.approx(100, rel=0.001)
     assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
@@ -318,7 +318,7 @@ def test_lock_through_the_copy(tmp_path, monkeypatch, capsys):
     figures = copy_run(["tunable_ladder.sp", "locked_copy.sp", "cold_start.sp"], "lock.sp",
                        {"ready_time": "20u", "tau": "10u"}, tmp_path, monkeypatch)
     assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
-    status, out, err = run_copy([str(BENCHES / "slave_copy.sp"), "vtune_text=vtune_v", "en_text=en_time_s",
+    status, out, err = run_copy(["--control", str(BENCHES / "copy_response.sp"), "--control", str(BENCHES / "copy_settling.sp"), "vtune_text=vtune_v", "en_text=en_time_s",
                                  "ready_text=ready_time_s"], capsys)
     assert status == 0, err
     copied = slave_copy.figures(out)
@@ -335,7 +335,7 @@ def test_wake_through_the_copy(tmp_path, monkeypatch, capsys):
     assert figures["ready_us"] == pytest.approx(4, abs=0.01)
     assert figures["sleep_ua"] == pytest.approx(0.5, rel=0.01)
     assert figures["droop_mv"] == pytest.approx(-4, abs=0.01)
-    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
     assert status == 0, err
     assert slave_copy.figures(out)["wake_edge_mhz"] == pytest.approx(0.992, rel=0.005)
 
@@ -353,7 +353,7 @@ def write_run(folder, log, deck=None):
 def test_copy_refuses_a_bad_run_log(log, tmp_path, monkeypatch, capsys):
     write_run(tmp_path, log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
     assert status != 0
     assert out == ""
     assert "slave copy" in err
@@ -367,7 +367,7 @@ def test_copy_refuses_a_bad_run_log(log, tmp_path, monkeypatch, capsys):
 def test_copy_needs_one_macro(deck, tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "vtune_v = 0.5\n", deck)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
     assert status != 0 and out == ""
 
 
@@ -375,11 +375,11 @@ def test_copy_needs_one_macro(deck, tmp_path, monkeypatch, capsys):
 def test_copy_refuses_a_bad_setting(setting, tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "vtune_v = 0.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), setting], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), setting], capsys)
     assert status != 0 and out == ""
 
 
 def test_copy_needs_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    status, out, err = run_copy([str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
     assert status != 0 and out == ""
