@@ -4,6 +4,10 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 
 CONFIG := signoff/megaf.toml
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := cmfb bias quadrature hd3 integrator refdet loop
+MC_CORNERS := ss_cold ss_hot
+MC_SAMPLES := 200
 SEQUENCER_VVP := build/seq/megaf_seq.vvp
 SEQUENCER_SMOKE := build/seq/smoke
 
@@ -44,7 +48,32 @@ seq-smoke: $(SEQUENCER_VVP)
 		$(NGSPICE) -b sequencer_smoke.sp > sequencer_smoke.log 2>&1
 	grep -E '^[a-z_0-9.]+ = [^ ]' $(SEQUENCER_SMOKE)/benches/sequencer_smoke.log
 
-corners mc layout model:
+# crossings
+# Each block's shortest bench at the corners beyond the locked five. Every
+# bench's output and row table is kept in runs/corners/, failures too, and
+# the target fails at the end if any bench did.
+corners: seq
+	mkdir -p runs/corners
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench > runs/corners/$$bench.txt 2>&1 || status=1; \
+		cp build/signoff/crossings.sim.$$bench/spec/table.md runs/corners/$$bench.md || status=1; \
+	done; \
+	exit $$status
+
+# mismatch
+# 200 fixed-seed samples of the quadrature bench at each slow corner
+mc:
+	mkdir -p runs/mc
+	status=0; \
+	for corner in $(MC_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) quadrature --corner $$corner --samples $(MC_SAMPLES) > runs/mc/$$corner.txt 2>&1 || status=1; \
+		$(PYTHON) benches/mc_summary.py build/signoff/megaf.sim.quadrature/spec/values.csv --row mismatch_edge \
+			--samples $(MC_SAMPLES) --target 1.0 --min 0.94 --max 1.06 > runs/mc/$$corner.md || status=1; \
+	done; \
+	exit $$status
+
+layout model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

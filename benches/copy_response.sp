@@ -5,7 +5,7 @@ set num_threads=1
 
 * locked response of the copy
 alter ven_copy_drive dc = 0
-alter vtune_copy dc = $vtune_text
+alter vtune dc = $vtune_text
 ac dec 400 1e3 2e7
 let gain_db = db((v(copy_outp) - v(copy_outn)) / (v(copy_inp) - v(copy_inn)))
 meas ac dc_gain_db find gain_db at=1e3

@@ -7,7 +7,7 @@ set num_threads=1
 * A 10 mV step of the copy's Vtune gives K_t, which turns 1% of edge into a
 * Vtune band for the settling time.
 let vtune_step = $vtune_text + 0.01
-alter vtune_copy dc = $&vtune_step
+alter vtune dc = $&vtune_step
 ac dec 400 1e3 2e7
 let gain_step_db = db((v(copy_outp) - v(copy_outn)) / (v(copy_inp) - v(copy_inn)))
 meas ac dc_step_db find gain_step_db at=1e3

@@ -53,7 +53,7 @@ vvdd_copy VDD_COPY 0 {vdd}
 ven_copy_drive en_copy_drive 0 {vdd}
 xen_copy_driver EN_COPY en_copy_drive VDD_COPY VSS sg13g2_inv_1
 xbias_copy VDD_COPY VSS EN_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY VCM_COPY VDRP_COPY VDRN_COPY VPRESET_COPY bias
-vtune_copy VTUNE_COPY 0 dc 0
+vtune VTUNE_COPY 0 dc 0
 vcopy_p copy_source_p VCM_COPY dc 0 ac 0.5
 vcopy_n copy_source_n VCM_COPY dc 0 ac 0.5 180
 rcopy_p copy_source_p COPY_INP 1k
@@ -64,9 +64,26 @@ xclamp_copy VDD_COPY VSS COPY_OUTP COPY_OUTN CLAMP_COPY clamp
 xload_copy_p COPY_OUTP VSS cap_cmim w=25.77u l=25.77u
 xload_copy_n COPY_OUTN VSS cap_cmim w=25.77u l=25.77u
 
+* master copy for the residual tuning error
+* A copy of the master shares the slave copy's Vtune. The copy run bisects
+* Vtune to its detector null, with the master loaded by its detector and the
+* integrator's input gates as in the quadrature bench, and compares the slave
+* copy's edge there with the edge at the macro's lock.
+vdrive_p drive_p VCM_COPY dc 0 ac 0.5
+vdrive_n drive_n VCM_COPY dc 0 ac 0.5 180
+rdrive_p drive_p DRP 3k
+rdrive_n drive_n DRN 3k
+vphase_copy PH_COPY 0 {vdd}
+vphase_bar_copy PHB_COPY 0 0
+xmaster_copy VDD_COPY VSS DRP DRN MOP MON VTUNE_COPY VCM_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY master
+xpd_copy VDD_COPY VSS MOP MON PH_COPY PHB_COPY FILTP_COPY FILTN_COPY pd
+vhold_copy HOLD_COPY 0 0
+vpreset_copy PRESET_COPY 0 0
+xintegrator_copy VDD_COPY VSS FILTP_COPY FILTN_COPY VTUNE_HELD_COPY VPRESET_COPY HOLD_COPY PRESET_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY integrator
+
 .control
 set num_threads=1
-save v(VDD) v(EN) v(READY) v(xmegaf.vtune) i(vvdd)
+save v(VDD) v(EN) v(READY) v(xmegaf.preset) v(xmegaf.vtune) i(vvdd)
 tran 10n 165u 0 20n uic
 
 * cold start and supply
@@ -86,6 +103,13 @@ echo "supply_ua = $&supply_ua"
 echo "ready_us = $&ready_us"
 echo "en_time_s = $&en_time"
 echo "ready_time_s = $&ready_time"
+
+* preset against lock
+* Vtune at the end of the preset, when the hold closes, against the lock
+meas tran preset_end when v(xmegaf.preset)=$&half fall=1
+meas tran vtune_preset find v(xmegaf.vtune) at=preset_end
+let preset_error_mv = (vtune_preset - vtune_final) * 1e3
+echo "preset_error_mv = $&preset_error_mv"
 
 * vtune record for the copy run
 write vtune.raw v(xmegaf.vtune)

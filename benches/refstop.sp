@@ -57,7 +57,7 @@ vvdd_copy VDD_COPY 0 {vdd}
 ven_copy_drive en_copy_drive 0 {vdd}
 xen_copy_driver EN_COPY en_copy_drive VDD_COPY VSS sg13g2_inv_1
 xbias_copy VDD_COPY VSS EN_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY VCM_COPY VDRP_COPY VDRN_COPY VPRESET_COPY bias
-vtune_copy VTUNE_COPY 0 dc 0
+vtune VTUNE_COPY 0 dc 0
 vcopy_p copy_source_p VCM_COPY dc 0 ac 0.5
 vcopy_n copy_source_n VCM_COPY dc 0 ac 0.5 180
 rcopy_p copy_source_p COPY_INP 1k

@@ -34,9 +34,12 @@ xrst_n_driver RST_N rst_n_drive VDD_DRIVE VSS sg13g2_inv_1
 ven_drive en_drive 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 150u 0 150.002u {vdd} 250u {vdd} 250.002u 0)
 xen_driver EN en_drive VDD_DRIVE VSS sg13g2_inv_1
 
-* input at VCM through 1 kOhm per side
-rin_p VCM INP 1k
-rin_n VCM INN 1k
+* input of 50 mV differential at VCM through 1 kOhm per side
+* The DC input shows the output still settling from the clamp at READY.
+vin_p source_p VCM dc 25m
+vin_n source_n VCM dc -25m
+rin_p source_p INP 1k
+rin_n source_n INN 1k
 
 * macro with the rated load
 xmegaf VDD VSS INP INN OUTP OUTN VCM REF EN RST_N READY megaf
@@ -47,14 +50,14 @@ xload_n OUTN VSS cap_cmim w=25.77u l=25.77u
 * The copy, its bias and the source on its Vtune are measurement fixtures.
 * Their bias stays off during the transient. After it, benches/slave_copy.py
 * runs this netlist again without the macro, sets the source by alter to the
-* Vtune found at READY, and takes the copy's response in AC. The macro cannot
-* stay in that run, because the sequencer's Icarus process serves one
-* analysis only.
+* lowest and the highest Vtune from READY to 20 us after it, and takes the
+* copy's response in AC at each. The macro cannot stay in that run, because
+* the sequencer's Icarus process serves one analysis only.
 vvdd_copy VDD_COPY 0 {vdd}
 ven_copy_drive en_copy_drive 0 {vdd}
 xen_copy_driver EN_COPY en_copy_drive VDD_COPY VSS sg13g2_inv_1
 xbias_copy VDD_COPY VSS EN_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY VCM_COPY VDRP_COPY VDRN_COPY VPRESET_COPY bias
-vtune_copy VTUNE_COPY 0 dc 0
+vtune VTUNE_COPY 0 dc 0
 vcopy_p copy_source_p VCM_COPY dc 0 ac 0.5
 vcopy_n copy_source_n VCM_COPY dc 0 ac 0.5 180
 rcopy_p copy_source_p COPY_INP 1k
@@ -67,24 +70,44 @@ xload_copy_n COPY_OUTN VSS cap_cmim w=25.77u l=25.77u
 
 .control
 set num_threads=1
-save v(VDD) v(EN) v(READY) v(xmegaf.vtune) i(vvdd)
-tran 10n 265u 0 20n uic
+save v(VDD) v(EN) v(READY) v(OUTP) v(OUTN) v(xmegaf.vtune) v(xmegaf.xintegrator.ctune) i(vvdd)
+tran 10n 280u 0 20n uic
 
 * wake time and sleep current
 meas tran supply_level find v(VDD) at=10u
 let half = supply_level / 2
 meas tran wake_time when v(EN)=$&half rise=2
 meas tran ready_time when v(READY)=$&half rise=2
-meas tran vtune_locked avg v(xmegaf.vtune) from=140u to=150u
-meas tran vtune_ready find v(xmegaf.vtune) at=ready_time
 meas tran sleep_current avg i(vvdd) from=200u to=248u
 let ready_us = (ready_time - wake_time) * 1e6
 let sleep_ua = -sleep_current * 1e6
-let droop_mv = (vtune_ready - vtune_locked) * 1e3
 echo "ready_us = $&ready_us"
 echo "sleep_ua = $&sleep_ua"
-echo "vtune_v = $&vtune_ready"
+
+* droop of the held node
+* Ctune holds the lock while the triode gates discharge in sleep, so the
+* droop is read on Ctune at the wake, before the bias returns.
+meas tran ctune_locked avg v(xmegaf.xintegrator.ctune) from=140u to=150u
+meas tran ctune_wake find v(xmegaf.xintegrator.ctune) at=wake_time
+let droop_mv = (ctune_wake - ctune_locked) * 1e3
 echo "droop_mv = $&droop_mv"
+
+* vtune window after READY
+let window_end = ready_time + 20u
+meas tran vtune_wake_low min v(xmegaf.vtune) from=$&ready_time to=$&window_end
+meas tran vtune_wake_high max v(xmegaf.vtune) from=$&ready_time to=$&window_end
+echo "vtune_wake_low_v = $&vtune_wake_low"
+echo "vtune_wake_high_v = $&vtune_wake_high"
+
+* output error at READY
+* The output at READY against its mean over the last 10 us before sleep
+let output = v(outp) - v(outn)
+meas tran output_locked avg output from=140u to=150u
+meas tran output_ready find output at=ready_time
+let output_error_mv = abs(output_ready - output_locked) * 1e3
+let output_locked_mv = output_locked * 1e3
+echo "output_locked_mv = $&output_locked_mv"
+echo "output_error_mv = $&output_error_mv"
 .endc
 
 .end

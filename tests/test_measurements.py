@@ -121,7 +121,7 @@ def test_missing_output_has_no_edge():
 
 def test_quadrature_bisection():
     control = group("quadrature.sp", "quadrature by bisection") + group("quadrature.sp", "master sections at the reference")
-    figures = run(["tuned_master.sp"], control, {"polarity": 1})
+    figures = run(["tuned_master_cell.sp", "tuned_master.sp"], control, {"polarity": 1})
     expected = REFERENCE * CAPACITANCE / (SLOPE * detector_null())
     assert 0.3 < expected < 1.0
     assert figures["vtune_v"] == pytest.approx(expected, rel=0.005)
@@ -137,7 +137,7 @@ def test_inverted_master_runs_to_the_top():
     # A polarity of -1 inverts the second section, as swapped outputs would.
     # The bisection then moves away from the null on every step, and its first
     # step at 0.65 V is above the null, so it ends at the top of its interval.
-    figures = run(["tuned_master.sp"], group("quadrature.sp", "quadrature by bisection"), {"polarity": -1})
+    figures = run(["tuned_master_cell.sp", "tuned_master.sp"], group("quadrature.sp", "quadrature by bisection"), {"polarity": -1})
     expected = REFERENCE * CAPACITANCE / (SLOPE * detector_null())
     assert figures["vtune_v"] > 0.99
     assert figures["vtune_v"] != pytest.approx(expected, rel=0.005)
@@ -289,7 +289,7 @@ def test_cold_start_is_the_later_time(ready_us, cold_start_us):
     # time constant. The band text is the tuning slope that the copy gives at
     # 0.5 V, 2 per volt, so the band is 5 mV, reached 10 us ln 40 after 3 us.
     control = preamble("lock.sp") + group("lock.sp", "cold start and supply")
-    control += group("lock.sp", "vtune record for the copy run") + LOCK_TO_COPY
+    control += group("lock.sp", "vtune record for the copy run") + group("lock.sp", "preset against lock") + LOCK_TO_COPY
     control += ['set band_text = "2"'] + group("copy_settling.sp", "settling to 1% of lock")
     figures = run(["cold_start.sp"], control, {"ready_time": f"{ready_us}u", "tau": "10u"})
     assert figures["supply_ua"] == pytest.approx(100, rel=0.001)
@@ -297,6 +297,47 @@ def test_cold_start_is_the_later_time(ready_us, cold_start_us):
     assert figures["settle_us"] == pytest.approx(36.888, abs=0.05)
     assert figures["cold_start_us"] == pytest.approx(cold_start_us, abs=0.05)
     assert figures["ready_us"] == pytest.approx(ready_us - 3, abs=0.01)
+    assert figures["preset_error_mv"] == pytest.approx(-200 * math.exp(-1), abs=0.2)
+
+
+def test_preset_needs_its_signal():
+    control = preamble("lock.sp") + group("lock.sp", "cold start and supply") + group("lock.sp", "preset against lock")
+    with pytest.raises(MeasurementError):
+        run(["cold_start.sp"], [line for line in control if "preset" not in line or "meas" in line or "let" in line],
+            {"ready_time": "20u", "tau": "10u"})["preset_error_mv"]
+
+
+# residual tuning error
+
+def residual_control(vtune):
+    control = [f'set vtune_text = "{vtune}"'] + group("copy_response.sp", "locked response of the copy")
+    return control + whole_control("copy_residual.sp")
+
+
+def test_residual_bisection_is_the_tested_one():
+    # The copy prints no vtune_v, which would clash with the lock's own figure.
+    label = "quadrature by bisection"
+    assert group("copy_residual.sp", label) == group("quadrature.sp", label)[:-1] + ['set quadrature_text = "$&vtune_quadrature"']
+
+
+@pytest.mark.parametrize("vtune", [0.5, 0.56], ids=["slow_lock", "fast_lock"])
+def test_residual_error(vtune):
+    # The copy's edge is 2 MHz per volt, and the master copy shares its Vtune.
+    figures = run(["tunable_ladder.sp", "locked_copy.sp", "tuned_master_cell.sp", "master_copy.sp"], residual_control(vtune), {"polarity": 1})
+    quadrature = REFERENCE * CAPACITANCE / (SLOPE * detector_null())
+    assert figures["quadrature_vtune_v"] == pytest.approx(quadrature, rel=0.005)
+    assert figures["quadrature_edge_mhz"] == pytest.approx(2 * quadrature, rel=0.005)
+    assert figures["residual_error_pct"] == pytest.approx(100 * (vtune / quadrature - 1), abs=0.15)
+
+
+@pytest.mark.parametrize("polarity", [None, -1], ids=["missing", "inverted"])
+def test_residual_error_needs_a_null(polarity):
+    cases = ["tunable_ladder.sp", "locked_copy.sp"]
+    if polarity is not None:
+        cases += ["tuned_master_cell.sp", "master_copy.sp"]
+    figures = run(cases, residual_control(0.5), {"polarity": polarity or 1})
+    with pytest.raises(MeasurementError):
+        figures["residual_error_pct"]
 
 
 # slave copy runs
@@ -315,29 +356,52 @@ def run_copy(arguments, capsys):
 
 
 def test_lock_through_the_copy(tmp_path, monkeypatch, capsys):
-    figures = copy_run(["tunable_ladder.sp", "locked_copy.sp", "cold_start.sp"], "lock.sp",
-                       {"ready_time": "20u", "tau": "10u"}, tmp_path, monkeypatch)
+    cases = ["tunable_ladder.sp", "locked_copy.sp", "tuned_master_cell.sp", "master_copy.sp", "cold_start.sp"]
+    figures = copy_run(cases, "lock.sp", {"ready_time": "20u", "tau": "10u", "polarity": 1}, tmp_path, monkeypatch)
     assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
-    status, out, err = run_copy(["--control", str(BENCHES / "copy_response.sp"), "--control", str(BENCHES / "copy_settling.sp"), "vtune_text=vtune_v", "en_text=en_time_s",
-                                 "ready_text=ready_time_s"], capsys)
+    controls = [argument for name in ("copy_response.sp", "copy_settling.sp", "copy_residual.sp")
+                for argument in ("--control", str(BENCHES / name))]
+    status, out, err = run_copy(controls + ["vtune_text=vtune_v", "en_text=en_time_s", "ready_text=ready_time_s"], capsys)
     assert status == 0, err
     copied = slave_copy.figures(out)
     assert copied["edge_mhz"] == pytest.approx(1.0, rel=0.005)
     assert copied["kt_per_v"] == pytest.approx(2.0, rel=0.01)
     assert copied["cold_start_us"] == pytest.approx(36.888, abs=0.1)
+    quadrature = REFERENCE * CAPACITANCE / (SLOPE * detector_null())
+    assert copied["residual_error_pct"] == pytest.approx(100 * (0.5 / quadrature - 1), abs=0.15)
     assert "xmegaf" not in (tmp_path / "copy.sp").read_text().lower().split(".control")[0].replace("xmegaf.", "")
 
 
-def test_wake_through_the_copy(tmp_path, monkeypatch, capsys):
-    # The stand-in's Vtune droops from 0.5 V by 4 mV while asleep.
-    figures = copy_run(["tunable_ladder.sp", "locked_copy.sp", "wake_cycle.sp"], "wake.sp",
-                       {"ready_time": "254u"}, tmp_path, monkeypatch)
+@pytest.mark.parametrize(
+    "first, second, low_mhz, high_mhz, worse_mhz",
+    [(0.494, 0.503, 0.988, 1.006, 0.988), (0.508, 0.497, 0.994, 1.016, 1.016)],
+    ids=["low_worse", "high_worse"],
+)
+def test_wake_through_the_copy(first, second, low_mhz, high_mhz, worse_mhz, tmp_path, monkeypatch, capsys):
+    # The copy's edge is 2 MHz per volt, so the worse end is the one farther from 1.00 MHz.
+    params = {"ready_time": "254u", "vtune_first": first, "vtune_second": second, "output_error": "0.6m"}
+    figures = copy_run(["tunable_ladder.sp", "locked_copy.sp", "wake_cycle.sp"], "wake.sp", params, tmp_path, monkeypatch)
     assert figures["ready_us"] == pytest.approx(4, abs=0.01)
     assert figures["sleep_ua"] == pytest.approx(0.5, rel=0.01)
     assert figures["droop_mv"] == pytest.approx(-4, abs=0.01)
-    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    assert figures["vtune_wake_low_v"] == pytest.approx(min(first, second), abs=1e-4)
+    assert figures["vtune_wake_high_v"] == pytest.approx(max(first, second), abs=1e-4)
+    assert figures["output_locked_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["output_error_mv"] == pytest.approx(0.6, abs=0.01)
+    status, out, err = run_copy(["--control", str(BENCHES / "copy_window.sp"), "--control", str(BENCHES / "wake_edge.sp"),
+                                 "vtune_low_text=vtune_wake_low_v", "vtune_high_text=vtune_wake_high_v"], capsys)
     assert status == 0, err
-    assert slave_copy.figures(out)["wake_edge_mhz"] == pytest.approx(0.992, rel=0.005)
+    copied = slave_copy.figures(out)
+    assert copied["window_edge_low_mhz"] == pytest.approx(low_mhz, rel=0.002)
+    assert copied["window_edge_high_mhz"] == pytest.approx(high_mhz, rel=0.002)
+    assert copied["window_edge_mhz"] == pytest.approx(worse_mhz, rel=0.002)
+    assert copied["wake_edge_mhz"] == copied["window_edge_mhz"]
+
+
+def test_wake_output_error_is_a_magnitude(tmp_path, monkeypatch):
+    params = {"ready_time": "254u", "vtune_first": 0.5, "vtune_second": 0.5, "output_error": "-0.6m"}
+    figures = copy_run(["tunable_ladder.sp", "locked_copy.sp", "wake_cycle.sp"], "wake.sp", params, tmp_path, monkeypatch)
+    assert figures["output_error_mv"] == pytest.approx(0.6, abs=0.01)
 
 
 def write_run(folder, log, deck=None):
@@ -353,7 +417,7 @@ def write_run(folder, log, deck=None):
 def test_copy_refuses_a_bad_run_log(log, tmp_path, monkeypatch, capsys):
     write_run(tmp_path, log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "copy_window.sp"), "vtune_low_text=vtune_v"], capsys)
     assert status != 0
     assert out == ""
     assert "slave copy" in err
@@ -367,7 +431,7 @@ def test_copy_refuses_a_bad_run_log(log, tmp_path, monkeypatch, capsys):
 def test_copy_needs_one_macro(deck, tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "vtune_v = 0.5\n", deck)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "copy_window.sp"), "vtune_low_text=vtune_v"], capsys)
     assert status != 0 and out == ""
 
 
@@ -375,11 +439,19 @@ def test_copy_needs_one_macro(deck, tmp_path, monkeypatch, capsys):
 def test_copy_refuses_a_bad_setting(setting, tmp_path, monkeypatch, capsys):
     write_run(tmp_path, "vtune_v = 0.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), setting], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "copy_window.sp"), setting], capsys)
     assert status != 0 and out == ""
 
 
 def test_copy_needs_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    status, out, err = run_copy(["--control", str(BENCHES / "wake_copy.sp"), "vtune_text=vtune_v"], capsys)
+    status, out, err = run_copy(["--control", str(BENCHES / "copy_window.sp"), "vtune_low_text=vtune_v"], capsys)
     assert status != 0 and out == ""
+
+
+def test_wake_needs_its_outputs_and_ctune():
+    # The cold start stand-in has neither outputs nor Ctune.
+    figures = run(["cold_start.sp"], whole_control("wake.sp"), {"ready_time": "20u", "tau": "10u"})
+    for name in ("droop_mv", "output_error_mv"):
+        with pytest.raises(MeasurementError):
+            figures[name]

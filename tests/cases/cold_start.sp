@@ -7,7 +7,9 @@ ven en 0 pwl(0 0 3u 0 3.002u 1.2)
 vready ready 0 pwl(0 0 {ready_time} 0 {ready_time + 2n} 1.2)
 
 * macro stand-in
+* The preset runs from 5 us to 13 us.
 .subckt megaf_stand_in
 bvtune vtune 0 v = time < 3u ? 0.3 : 0.5 - 0.2 * exp(-(time - 3u) / tau)
+bpreset preset 0 v = time > 5u && time < 13u ? 1.2 : 0
 .ends
 xmegaf megaf_stand_in

@@ -1,6 +1,6 @@
 * copy fixtures
 ven_copy_drive en_copy_drive 0 1.2
-vtune_copy vtune_copy 0 dc 0
+vtune vtune_copy 0 dc 0
 
 * balanced input and the copy
 vcopy_p copy_inp 0 dc 0 ac 0.5
