@@ -130,7 +130,8 @@ Second review
      - high
      - A low ref_ok resets the sequencer to its sleep state, which lowers
        bias_en without REF.
-     - Sequencer smoke run. Whole-macro case not built yet.
+     - Sequencer smoke run, and the refgap bench, in which REF stops as EN
+       falls (project row refgap_sleep).
    * - R5
      - Two 100 us sleeps with a 45 us wake between them take the cold path on
        the second wake.
@@ -138,3 +139,117 @@ Second review
      - The sleep count is halved for every 10 cycles run with the hold switch
        closed.
      - Sequencer bench with repeated sleeps, not built yet.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as built, with its figures taken again from a
+fresh sign-off run. The fixes below changed the unit OTA's operating point,
+the bias, the integrator, the REF detector and the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C0
+     - The triode devices lock near their threshold, so K_t runs from 1.9
+       to 19.5 per V and the ss_cold mismatch samples spread with a sigma of
+       5.7%.
+     - high
+     - Triode in moderate to strong inversion at every lock, a tail current
+       that rises with temperature, a follower between Ctune and the triode
+       gates, and VCM from a replica of the unit's output branch.
+     - lock prints ``kt_per_v`` at every corner. Row mismatch_edge at ss_cold
+       and ss_hot, and ``make mc`` with 200 samples.
+   * - C1
+     - With the bias off, Vpreset and the parked integrator output fall to
+       0 V and the off switches leak about 12 nA from Vtune at 125 C.
+     - high
+     - A keeper, a follower of Ctune from its own always-on reference, holds
+       the middle nodes of the hold and preset switches at Ctune in sleep.
+     - wake bench prints ``droop_mv`` on Ctune at tt, ss_hot and ff_hot at
+       125 C. The integrator block bench's hold case with the real bias off.
+   * - C2
+     - The closed loop locks 1.4 to 4.4% below the master's AC quadrature.
+     - high
+     - C0.
+     - lock prints ``residual_error_pct`` from a copy of the master bisected
+       to its detector null (project row residual_error).
+   * - C3
+     - The clamp is released on the same REF edge as READY rises.
+     - medium
+     - The clamp is released at least 3 us before READY on both paths.
+     - wake bench with a 50 mV DC input prints ``output_error_mv`` at READY
+       (project row wake_output_error). Sequencer smoke run.
+   * - C4
+     - One missing REF pulse lets 95 mV of detector error reach Ctune with
+       READY high.
+     - medium
+     - A short-gap flag in refdet opens the hold at once, and the hold
+       closes again 10 REF cycles after edges return.
+     - refgap bench with one missing pulse (project rows refgap_ready and
+       refgap_edge). refdet bench prints the short gap at every corner.
+   * - C5
+     - The internal units sit 4.1 mV below VCM while the input units take
+       the driver's common mode, and HD3 at ff_cold fails at the low end of
+       the input window.
+     - medium
+     - C0, and VCM from a replica of the output branch.
+     - hd3 and quadrature benches with the input common mode at VCM - 30 mV
+       and VCM + 30 mV (project rows cm_hd3, cm_edge and cm_ripple).
+   * - C6
+     - The wake edge is taken at the instant of READY only.
+     - medium
+     - The edge at the lowest and highest Vtune from READY to 20 us after it.
+     - wake bench, row wake_edge.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The triode alone would have to span 4.75 times from ff_cold to
+       ss_hot, and a fixed-current pair loses another 1.7 to 2 times of gm.
+     - high
+     - A tail current that rises at least 2.3 times from -40 C to 125 C,
+       set by the bias and never tuned.
+     - lock prints ``kt_per_v`` and ``vtune_v`` at every corner, bias bench
+       prints ``tail_ua``, and ``make corners`` runs the crossings.
+   * - P2
+     - A weakly inverted output device needs 0.27 V for A0 of 2000 at 125 C.
+     - high
+     - A PMOS follower inside the loop drives the triode gates from Ctune.
+     - integrator block bench prints A0 at the lowest and highest lock, and
+       lock prints ``residual_error_pct``.
+   * - P3
+     - A floating integrator output settles near 27 mV in sleep.
+     - high
+     - The keeper of C1.
+     - wake bench ``droop_mv`` at tt, ss_hot and ff_hot at 125 C.
+   * - P4
+     - The triode gates on Ctune leak about 10 nA in sleep.
+     - high
+     - The follower keeps the triode gates off Ctune, with its own input
+       gate near 1 um2.
+     - wake bench ``droop_mv``, integrator block bench ``follower_gate_um2``
+       and its hold case.
+   * - P5
+     - The hold closes while the ripple filter still holds detector error,
+       after a missing pulse and on wake.
+     - medium
+     - Short-gap flag, hold closed again after 10 clean REF cycles, READY on
+       the held Vtune at cycle 7 of a wake.
+     - refgap bench, and the wake bench's edge over 20 us from READY.
