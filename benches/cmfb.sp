@@ -13,9 +13,10 @@ xen_driver EN en_drive VDD VSS sg13g2_inv_1
 xbias VDD VSS EN VBN VBCN VBCP VBP VCM VDRP VDRN VPRESET bias
 
 * window ends
-* The bottom is the triode threshold, the top is 0.1 V under the supply.
-vtune_low VTUNE_LOW 0 dc 0.40
-vtune_high VTUNE_HIGH 0 dc {vdd - 0.1}
+* The quadrature locks of the five corners span 0.59 V (ff_cold) to 0.88 V
+* (ss_hot), and the window is taken about 40 mV wider at each end.
+vtune_low VTUNE_LOW 0 dc 0.55
+vtune_high VTUNE_HIGH 0 dc 0.94
 
 * loop breaks
 * A series source between each output and its sense gate injects the
@@ -59,6 +60,43 @@ xgain_low_next VDD VSS gain_low_p gain_low_n next_c_p next_c_n next_c_p next_c_n
 xgain_high VDD VSS gain_in_p gain_in_n gain_high_p gain_high_n gain_high_p gain_high_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
 xgain_high_next VDD VSS gain_high_p gain_high_n next_d_p next_d_n next_d_p next_d_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
 
+* transconductance against input common mode
+* Units with their outputs held at VCM by fixtures, so each hold source
+* carries the short-circuit output current. Their inputs sit 5 mV below, at
+* and 5 mV above VCM, at both window ends.
+vcm_minus cm_minus VCM dc -5m
+vcm_plus cm_plus VCM dc 5m
+xgm_low_minus VDD VSS gm_low_minus_ip gm_low_minus_in gm_low_minus_p gm_low_minus_n gm_low_minus_p gm_low_minus_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
+vdrive_low_minus_p gm_low_minus_ip cm_minus dc 0 ac 0.5
+vdrive_low_minus_n gm_low_minus_in cm_minus dc 0 ac 0.5 180
+vhold_low_minus_p gm_low_minus_p VCM dc 0
+vhold_low_minus_n gm_low_minus_n VCM dc 0
+xgm_low_middle VDD VSS gm_low_middle_ip gm_low_middle_in gm_low_middle_p gm_low_middle_n gm_low_middle_p gm_low_middle_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
+vdrive_low_middle_p gm_low_middle_ip VCM dc 0 ac 0.5
+vdrive_low_middle_n gm_low_middle_in VCM dc 0 ac 0.5 180
+vhold_low_middle_p gm_low_middle_p VCM dc 0
+vhold_low_middle_n gm_low_middle_n VCM dc 0
+xgm_low_plus VDD VSS gm_low_plus_ip gm_low_plus_in gm_low_plus_p gm_low_plus_n gm_low_plus_p gm_low_plus_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
+vdrive_low_plus_p gm_low_plus_ip cm_plus dc 0 ac 0.5
+vdrive_low_plus_n gm_low_plus_in cm_plus dc 0 ac 0.5 180
+vhold_low_plus_p gm_low_plus_p VCM dc 0
+vhold_low_plus_n gm_low_plus_n VCM dc 0
+xgm_high_minus VDD VSS gm_high_minus_ip gm_high_minus_in gm_high_minus_p gm_high_minus_n gm_high_minus_p gm_high_minus_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
+vdrive_high_minus_p gm_high_minus_ip cm_minus dc 0 ac 0.5
+vdrive_high_minus_n gm_high_minus_in cm_minus dc 0 ac 0.5 180
+vhold_high_minus_p gm_high_minus_p VCM dc 0
+vhold_high_minus_n gm_high_minus_n VCM dc 0
+xgm_high_middle VDD VSS gm_high_middle_ip gm_high_middle_in gm_high_middle_p gm_high_middle_n gm_high_middle_p gm_high_middle_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
+vdrive_high_middle_p gm_high_middle_ip VCM dc 0 ac 0.5
+vdrive_high_middle_n gm_high_middle_in VCM dc 0 ac 0.5 180
+vhold_high_middle_p gm_high_middle_p VCM dc 0
+vhold_high_middle_n gm_high_middle_n VCM dc 0
+xgm_high_plus VDD VSS gm_high_plus_ip gm_high_plus_in gm_high_plus_p gm_high_plus_n gm_high_plus_p gm_high_plus_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
+vdrive_high_plus_p gm_high_plus_ip cm_plus dc 0 ac 0.5
+vdrive_high_plus_n gm_high_plus_in cm_plus dc 0 ac 0.5 180
+vhold_high_plus_p gm_high_plus_p VCM dc 0
+vhold_high_plus_n gm_high_plus_n VCM dc 0
+
 .control
 set num_threads=1
 ac dec 50 1 1e10
@@ -101,6 +139,32 @@ let gm_rout_low = gain_low[0]
 let gm_rout_high = gain_high[0]
 echo "gm_rout_low = $&gm_rout_low"
 echo "gm_rout_high = $&gm_rout_high"
+
+* Gm against input common mode
+* The slope is the Gm change over the 10 mV step against the Gm at VCM, and
+* the larger of the two window ends is printed with its sign.
+* An end whose currents cannot be read withholds the figure.
+let gm_cm_pct_per_mv = 0
+let ends_read = 0
+foreach end low high
+  let gm_minus = 0
+  let gm_middle = 0
+  let gm_plus = 0
+  let gm_minus = mag(i(vhold_{$end}_minus_p))
+  let gm_middle = mag(i(vhold_{$end}_middle_p))
+  let gm_plus = mag(i(vhold_{$end}_plus_p))
+  if gm_minus[0] > 0 and gm_middle[0] > 0 and gm_plus[0] > 0
+    let ends_read = ends_read + 1
+    let slope = 100 * (gm_plus[0] - gm_minus[0]) / gm_middle[0] / 10
+    echo "gm_cm_pct_per_mv_$end = $&slope"
+    if abs(slope) > abs(gm_cm_pct_per_mv)
+      let gm_cm_pct_per_mv = slope
+    end
+  end
+end
+if ends_read = 2
+  echo "gm_cm_pct_per_mv = $&gm_cm_pct_per_mv"
+end
 .endc
 
 .end

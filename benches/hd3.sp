@@ -35,9 +35,11 @@ vpreset PRESET 0 0
 xintegrator VDD VSS FILTP FILTN VTUNE_HELD VPRESET HOLD PRESET VBN VBCN VBCP VBP integrator
 
 * slave input
-* 150 mV peak-to-peak differential at 200 kHz through 1 kOhm per side at VCM
-vin_p source_p VCM dc 0 sin(0 37.5m 200k)
-vin_n source_n VCM dc 0 sin(0 -37.5m 200k)
+* 150 mV peak-to-peak differential at 200 kHz through 1 kOhm per side at VCM,
+* or shifted by input_shift within the 30 mV common-mode window
+.param input_shift = 0
+vin_p source_p VCM dc {input_shift} sin({input_shift} 37.5m 200k)
+vin_n source_n VCM dc {input_shift} sin({input_shift} -37.5m 200k)
 rin_p source_p INP 1k
 rin_n source_n INN 1k
 
@@ -55,7 +57,7 @@ set num_threads=1
 * The detector's DC output is the sum over odd k of Re H(jk wref)/k^2. It
 * rises with Vtune, so a positive sum means the master is fast.
 let low = 0.3
-let high = 1.0
+let high = 1.25
 repeat 18
   setplot const
   let middle = (low + high) / 2

@@ -59,7 +59,7 @@ set num_threads=1
 * The detector's DC output is the sum over odd k of Re H(jk wref)/k^2. It
 * rises with Vtune, so a positive sum means the master is fast.
 let low = 0.3
-let high = 1.0
+let high = 1.25
 repeat 18
   setplot const
   let middle = (low + high) / 2
@@ -113,6 +113,69 @@ echo "edge_mhz = $&edge_mhz"
 echo "dc_gain_db = $&dc_gain_db"
 echo "ripple_db = $&ripple_db"
 echo "atten_5mhz_db = $&atten_5mhz_db"
+
+* tuning slope
+* The slave's edge at quadrature and 10 mV above it give K_t, as the lock
+* bench takes it from its copy. A missing edge withholds the figure.
+foreach step 0 1
+  setplot const
+  let vtune_slope = vtune_quadrature + 0.01 * $step
+  alter vtune dc = $&vtune_slope
+  ac dec 400 1e3 2e7
+  let gain_slope_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  meas ac dc_slope_db find gain_slope_db at=1e3
+  let threshold_slope = dc_slope_db - 0.5
+  let edge_slope_hz = 0
+  meas ac edge_slope_hz when gain_slope_db=threshold_slope fall=last
+  set edge_slope_text_$step = "$&edge_slope_hz"
+end
+setplot const
+let edge_slope_low = $edge_slope_text_0
+let edge_slope_high = $edge_slope_text_1
+if edge_slope_low > 0 and edge_slope_high > 0
+  let kt_per_v = (edge_slope_high / edge_slope_low - 1) / 0.01
+  echo "kt_per_v = $&kt_per_v"
+end
+alter vtune dc = $&vtune_quadrature
+
+* operating point at quadrature
+op
+
+* preset against quadrature
+* The preset replica's triode gate is where the preset puts the triode gates.
+let preset_gate_v = v(xbias.replica_gate)
+let preset_error_mv = 1000 * (preset_gate_v - vtune_quadrature)
+echo "preset_gate_v = $&preset_gate_v"
+echo "preset_error_mv = $&preset_error_mv"
+
+* triode overdrive of one slave unit
+* Vgs less the threshold that the model reports at the operating point, with
+* the lower of the two sources taken as the source.
+let triode_threshold = @n.xslave.xg21.xmr.nsg13_lv_nmos[vth]
+let triode_source = v(xslave.xg21.sp)
+if v(xslave.xg21.sn) < triode_source
+  let triode_source = v(xslave.xg21.sn)
+end
+let triode_overdrive_v = v(vtune) - triode_source - triode_threshold
+echo "triode_overdrive_v = $&triode_overdrive_v"
+
+* output common mode against VCM
+* A node that cannot be read leaves its sentinel, and the figure is withheld.
+let cm_offset_mv = 0
+let nodes_read = 0
+foreach node xslave.n1 xslave.n2 out
+  let node_offset_mv = -1
+  let node_offset_mv = 1000 * abs((v({$node}p) + v({$node}n)) / 2 - v(vcm))
+  if node_offset_mv >= 0
+    let nodes_read = nodes_read + 1
+  end
+  if node_offset_mv > cm_offset_mv
+    let cm_offset_mv = node_offset_mv
+  end
+end
+if nodes_read = 3
+  echo "cm_offset_mv = $&cm_offset_mv"
+end
 
 * output noise from 10 Hz to 1 MHz
 * The integrated figures are the current plot after the analysis.

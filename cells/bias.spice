@@ -22,11 +22,16 @@ xr2 cct VSS VSS rppd w=0.5u l=355u b=0
 xp6 pc pc VDD VDD sg13_lv_pmos w=4u l=4u ng=2
 
 * tail bias
-* The PTAT and Vgs parts are summed in about equal shares, which holds the sum within a few
-* percent from -40 C to 125 C. The diode takes 2 uA in 2 um fingers at 4 um, as the OTA tails.
-xpn1 VBN pref VDD VDD sg13_lv_pmos w=4u l=4u ng=2
-xpn2 VBN pc VDD VDD sg13_lv_pmos w=4u l=4u ng=2
+* Three and a half copies of the PTAT current less one copy of the Vgs current, so the tails
+* rise about 3 times from -40 C to 125 C and hand part of the tuning span to the pair. The
+* diode takes about 2.2 uA at 27 C in 2 um fingers at 4 um, as the OTA tails.
+xpn1 VBN pref VDD VDD sg13_lv_pmos w=14u l=4u ng=7
 xmn VBN VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+
+* vgs part taken off the tails
+xpct nct pc VDD VDD sg13_lv_pmos w=4u l=4u ng=2
+xmct nct nct VSS VSS sg13_lv_nmos w=10u l=4u ng=5
+xmsub VBN nct VSS VSS sg13_lv_nmos w=10u l=4u ng=5
 
 * start-up
 * The weak pull-up sets SU high while the tail bias is off, and the kick pulls the mirror gate down.
@@ -48,6 +53,7 @@ xen6 VBCN enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xen7 VBCP EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xen8 VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xen9 su enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xen10 nct enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * leakage stacks
 * At ff_hot M2 alone leaked 0.7 uA with its drain pulled to VDD. These switches stack with M2
@@ -62,24 +68,41 @@ xsw6 pc EN m6d VSS sg13_lv_nmos w=0.5u l=4u ng=1
 xpc1 VBCN pref VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xpc2 VBCN pc VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xmc VBCN VBCN bcn VSS sg13_lv_nmos w=4u l=2u ng=1
-xrc bcn VSS VSS rppd w=0.5u l=641u b=0
+xrc bcn VSS VSS rppd w=0.5u l=715u b=0
 
 * pmos cascode bias
-* VDD less 0.3 V less the cascode Vsg at its own density, so the loads keep 0.3 V of Vsd
-xrp VDD bcp VSS rppd w=0.5u l=550u b=0
+* VDD less a flat 0.2 V less the cascode Vsg at nearly its own density, so the loads keep 0.2 V
+* of Vsd. A PTAT drop of 0.26 V at 125 C left the ss_hot cascodes 0.09 V and a Gm Rout of 30,
+* and a drop from a tail finger's current grew from 0.11 V at ss_cold to 0.43 V at ff_hot.
+xrp VDD bcp VSS rppd w=0.5u l=206u b=0
 xkp VBCP VBCP bcp VDD sg13_lv_pmos w=2u l=1u ng=1
 xmpc VBCP VBCN bpc VSS sg13_lv_nmos w=1u l=4u ng=1
-xmp bpc VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xmp bpc nref VSS VSS sg13_lv_nmos w=10u l=2u ng=1
+xmp2 bpc nct VSS VSS sg13_lv_nmos w=8u l=4u ng=4
 
 * pmos load bias
-* Replica of one load finger and its cascode at 1 uA, so the loads see the same Vsd as in the OTA.
-* The sink is cascoded because 0.4 V more Vds on it put the loads 15% high.
-* The replica load is 5% wider than a load finger. At equal width the fixed loads ran 5% above
-* 80% of the tail, which left the OTA's CMFB 0.25 uA to work with and its output 25 mV high.
-xlp bp VBP VDD VDD sg13_lv_pmos w=2.1u l=2u ng=1
-xlk VBP VBCP bp VDD sg13_lv_pmos w=2u l=1u ng=1
-xmlc VBP VBCN bl VSS sg13_lv_nmos w=1u l=4u ng=1
-xml bl VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+* Replica of one side of the unit OTA, from its load fingers to its tail, with the pair device's
+* gate on VCM. The fixed load fingers are the diode, so they carry the tail less the current that
+* a balanced CMFB puts into the controlled load, and every unit's output then sits at VCM with its
+* CMFB pairs balanced. A replica of one load finger over one tail finger at other Vds left the
+* fixed loads 2 to 5% off and the outputs 5 to 15 mV low.
+xlp bp VBP VDD VDD sg13_lv_pmos w=10u l=2u ng=5
+xlc bp replica_ctrl VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+xlk VBP VBCP bp VDD sg13_lv_pmos w=10u l=1u ng=2
+xmlc VBP VBCN bl VSS sg13_lv_nmos w=60u l=2u ng=6
+xmlp bl VCM bs VSS sg13_lv_nmos w=8u l=2u ng=2
+xml bs VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6
+
+* balanced cmfb replica
+* One of the unit's CMFB pairs with both gates on VCM. Its control side takes half a tail finger,
+* which the two fingers of the controlled load above copy as the unit's one.
+xrc1 replica_sense VCM replica_cs VSS sg13_lv_nmos w=8u l=2u ng=1
+xrc2 replica_ctrl VCM replica_cs VSS sg13_lv_nmos w=8u l=2u ng=1
+xrct replica_cs VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xrpd replica_ctrl_source replica_ctrl VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+xrpdk replica_ctrl VBCP replica_ctrl_source VDD sg13_lv_pmos w=2u l=1u ng=1
+xrps replica_sense_source replica_sense VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+xrpsk replica_sense VBCP replica_sense_source VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * common-mode replica and drive levels
 * The input device at its 5 uA stands on 40 kOhm, the 0.2 V that each OTA tail keeps. The two
@@ -90,29 +113,45 @@ xrdp1 VDRP tp VSS rppd w=0.5u l=3.67u b=0
 xrdp2 tp VCM VSS rppd w=0.5u l=14.67u b=0
 xrdn2 VCM tn VSS rppd w=0.5u l=14.67u b=0
 xrdn1 tn VDRN VSS rppd w=0.5u l=3.67u b=0
-xmi VDRN VCM scm VSS sg13_lv_nmos w=3u l=2u ng=1
-xrs scm VSS VSS rppd w=0.5u l=73.3u b=0
+xmi VDRN VCM scm VSS sg13_lv_nmos w=8u l=2u ng=2
+xrs scm VSS VSS rppd w=0.5u l=79u b=0
+* One load finger adds the tails' temperature law to the 0.2 V under the replica, so the pair
+* sources stay near 0.26 V where a flat level let them fall to 0.16 V at ff_hot.
+xmv scm VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * transconductance replica for the preset
-* Three units of the OTA's pair, cascodes, tails and triode device in parallel, driven 40 mV
-* either side of VCM. The loop sets VPRESET where the pair's currents differ by the 6 uA that
-* GS1 and GS2 source, which is 3 x 12.5 uS. That current and the 80 mV both come from the summed
-* reference, so the target scales with 1/R of the rppd corner only. The 6 uA is also what
-* VPRESET can source into the 40 pF of Ctune. A single unit gave 2 uA, which left Vtune at
-* 0.2 V after the 8 us preset, below the triode threshold.
-xgta sa VBN VSS VSS sg13_lv_nmos w=30u l=4u ng=15
-xgtb sb VBN VSS VSS sg13_lv_nmos w=30u l=4u ng=15
-xgma ga tp sa VSS sg13_lv_nmos w=9u l=2u ng=3
-xgmb gb tn sb VSS sg13_lv_nmos w=9u l=2u ng=3
-xgr sa VPRESET sb VSS sg13_lv_nmos w=12u l=2u ng=3
-xgca VPRESET VBCN ga VSS sg13_lv_nmos w=60u l=2u ng=6
-xgcb db VBCN gb VSS sg13_lv_nmos w=60u l=2u ng=6
-xgs1 VPRESET pref VDD VDD sg13_lv_pmos w=12u l=4u ng=6
-xgs2 VPRESET pc VDD VDD sg13_lv_pmos w=12u l=4u ng=6
-xgpb db db gv VDD sg13_lv_pmos w=48u l=4u ng=24
-xgpa VPRESET db gv VDD sg13_lv_pmos w=48u l=4u ng=24
+* Two units of the OTA's pair, cascodes, tails and triode device in parallel, driven 40 mV
+* either side of VCM. The loop sets the servo node where the pair's currents differ by the
+* current of GS1 and GS2, about 3.2 uA at 27 C, which puts the preset nearest the quadrature
+* lock at 27 C. That current and the 80 mV both come from the summed reference, so the target
+* scales with 1/R of the rppd corner, while the lock scales with the cap_cmim corner.
+xgta sa VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=12
+xgtb sb VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=12
+xgma ga tp sa VSS sg13_lv_nmos w=16u l=2u ng=4
+xgmb gb tn sb VSS sg13_lv_nmos w=16u l=2u ng=4
+xgr1 sa replica_gate sb VSS sg13_lv_nmos w=2u l=8u ng=1
+xgr2 sa replica_gate sb VSS sg13_lv_nmos w=2u l=8u ng=1
+xgca servo VBCN ga VSS sg13_lv_nmos w=120u l=2u ng=12
+xgcb db VBCN gb VSS sg13_lv_nmos w=120u l=2u ng=12
+xgs1 servo pref VDD VDD sg13_lv_pmos w=8u l=4u ng=4
+xgs2 servo pc VDD VDD sg13_lv_pmos w=4u l=4u ng=2
+xgpb db db gv VDD sg13_lv_pmos w=32u l=4u ng=16
+xgpa servo db gv VDD sg13_lv_pmos w=32u l=4u ng=16
 * The replica leaked 67 nA at ff_hot through its mirror when off, so the mirror has a header.
-xgh gv enb VDD VDD sg13_lv_pmos w=24u l=0.5u ng=3
+xgh gv enb VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
+
+* output follower
+* An NMOS follower moves the servo node, which sits near the triode gates, down into the Ctune
+* domain and sources the preset current into Ctune. With the cascode's drain on VPRESET itself
+* the replica pair ran out of Vds and the preset landed 140 mV above lock at 27 C.
+xgn VDD servo VPRESET VSS sg13_lv_nmos w=4u l=1u ng=1
+xgnt VPRESET VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+
+* follower copy
+* The same PMOS follower and source as the one between Ctune and the triode gates, so VPRESET
+* sits in the Ctune domain and the replica's triode gates one Vsg above it.
+xgf VSS VPRESET replica_gate replica_gate sg13_lv_pmos w=1u l=1u ng=1
+xgfs replica_gate VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * decoupling
 * 4.9 pF each keeps the 5 fC of a switched 50 fF master input near 1 mV
@@ -120,7 +159,7 @@ xcm VCM VSS cap_cmim w=57u l=57u
 xcp VDRP VSS cap_cmim w=57u l=57u
 xcn VDRN VSS cap_cmim w=57u l=57u
 * 4.9 pF sets the dominant pole of the replica loop
-xcv VPRESET VSS cap_cmim w=57u l=57u
+xcv servo VSS cap_cmim w=57u l=57u
 
 * wire estimates
 * about 50 fF of routing on each bias line to the OTAs

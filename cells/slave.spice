@@ -23,12 +23,12 @@ xrl VDD VSS OUTP OUTN OUTN OUTP OUTN OUTP VTUNE VCM VBN VBCN VBCP VBP ota
 * Each is two anti-parallel halves, so both nodes see the same bottom plate.
 * The halves are the ladder values of 3.176, 2.182 and 3.176 pF less the
 * measured node parasitics, and C3 also less 0.5 pF for the rated 1 pF load.
-xc1a n1p n1n cap_cmim w=31.83u l=31.83u
-xc1b n1n n1p cap_cmim w=31.83u l=31.83u
-xc2a n2p n2n cap_cmim w=26.41u l=26.41u
-xc2b n2n n2p cap_cmim w=26.41u l=26.41u
-xc3a OUTP OUTN cap_cmim w=29.36u l=29.36u
-xc3b OUTN OUTP cap_cmim w=29.36u l=29.36u
+xc1a n1p n1n cap_cmim w=32.17u l=32.17u
+xc1b n1n n1p cap_cmim w=32.17u l=32.17u
+xc2a n2p n2n cap_cmim w=26.69u l=26.69u
+xc2b n2n n2p cap_cmim w=26.69u l=26.69u
+xc3a OUTP OUTN cap_cmim w=29.67u l=29.67u
+xc3b OUTN OUTP cap_cmim w=29.67u l=29.67u
 
 * wire estimates
 * about 20 fF of routing and 10 fF of bottom plate on each side of a node

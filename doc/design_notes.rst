@@ -59,6 +59,81 @@ Common-mode level
    replica sets VCM near 0.58 V at the typical corner, which keeps about
    0.18 V on each tail.
 
+Triode device in moderate inversion
+   The first unit locked its triode device between 45 mV below and 120 mV
+   above threshold. The unit now has a pair of W/L 4 (16 um2), a triode
+   device of W/L 0.25 (16 um2) and tails of six 2 um fingers that follow the
+   bias's rising law. With a pair of W/L 2 and the same triode device the
+   quadrature bench locked ss_hot at 1.147 V with a 0.866 MHz edge, and with
+   a pair of W/L 4 and a triode device of W/L 0.33 ff_cold had a K_t of 9.1
+   per V. The pair of W/L 2 gave the lowest K_t at ff_cold (4.5 per V), but
+   its pair runs in strong inversion at ss_hot, where its gm fell to 0.7
+   times that at ff_cold.
+
+Pair headroom at 125 C
+   With the pair sources lifted to 0.27 V and the cascode bias unchanged, the
+   pair kept only 0.11 V of Vds at ss_hot. Its output resistance collapsed,
+   and the master reached no quadrature below 1.25 V at ss_hot and ff_hot
+   (quadrature bench, edge 0.45 and 0.61 MHz). The cascode bias now stands
+   0.45 V above VSS plus the cascode's Vgs, and the pair sources sit near
+   0.24 V at 125 C. With them at 0.29 V the cmfb bench gave Gm Rout of 31
+   and 67 at ss_hot, and at 0.24 V it gives 64 and 83.
+
+Output common mode of the units
+   With the fixed loads copied from one load finger over one tail finger,
+   the outputs sat 5 to 15 mV off VCM at the hot corners in an operating
+   point of one unit, because the tails, the CMFB tails and the replica's
+   sink stood at different Vds and the tails run in moderate inversion at
+   125 C. CMFB sense devices of 2/12 um, matched to the pair's current
+   density, did not help, since their threshold differs with length. The
+   fixed loads now take their bias from a replica of a whole side of the
+   unit (see Bias), the control and sense diodes have their own cascodes, and
+   the sense devices are 8/2 um for more loop gain. The quadrature bench
+   prints cm_offset_mv of 0.05 to 1.6 mV over the corners.
+
+Length of the PMOS cascodes
+   Cascodes of 2 um length, meant to cut the replica's DIBL error, left the
+   ss_hot cascode 0.15 V of Vsd and moved the output common mode to 9 mV
+   below VCM. They stay at 1 um.
+
+Bias
+----
+
+Temperature law of the tails
+   The tails take 3.5 copies of the PTAT current less one copy of the Vgs
+   current, which rises 2.9 times from -40 C to 125 C at the typical process.
+   Since both parts scale with 1/R of the rppd corner and the Vgs part is
+   larger at ss, the tail at ss_cold is only 2.3 uA against 5.4 uA at
+   ff_cold, and the ss_hot tail is only 1.55 times that at ff_cold. The hd3
+   bench gave -41.6 dBc at ss_cold with that tail, so a steeper law cannot
+   take more from the cold slow corner. A wider beta multiplier core (M1 and
+   M2 four times wider) was tried to move the PTAT core into weak inversion,
+   and it left the ss to ff ratio of the PTAT current at 0.71, so it was not
+   kept.
+
+Level of the pair sources
+   A flat 5 uA through the VCM replica put the pair sources at 0.16 V at
+   ff_hot and 0.30 V at ss_cold, because the tails' Vgs grows with their
+   current. One load finger, which carries the tails' law, now adds its
+   current to the replica's source resistor, and the pair sources sit at 0.24
+   to 0.29 V over the corners.
+
+Loads' Vsd
+   The PMOS cascode bias took its drop from a tail finger's current, which
+   with the new law ran from 0.11 V at ss_cold to 0.43 V at ff_hot. A PTAT
+   drop still left the ss_hot cascodes with 0.09 V. The drop now comes from
+   the PTAT and Vgs currents in the shares that keep it flat near 0.2 V.
+
+Preset through the follower copy
+   The replica's triode gates are driven through a copy of the PMOS follower
+   between Ctune and the triode gates, so VPRESET is in the Ctune domain.
+   With the replica cascode's drain on VPRESET, now one Vsg lower, the
+   replica pair ran out of Vds and the preset landed 140 to 250 mV above the
+   quadrature lock at tt and ff_hot. An NMOS follower now takes the servo
+   node down to VPRESET. The target current scales with 1/R of the rppd
+   corner while the lock scales with the cap_cmim corner, so the slow and
+   fast corners land on opposite sides of the lock.
+
 Tuning loop
 -----------
 
