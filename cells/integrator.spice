@@ -1,99 +1,140 @@
-.subckt integrator VDD VSS INP INN VTUNE VPRESET HOLD PRESET VBN VBCN VBCP VBP
+.subckt integrator VDD VSS INP INN VTUNE VPRESET HOLD PRESET VBN VBCN VBCP VBP BIAS_EN
 
-* The cascode gates come from local references, so that the output reaches
-* 0.72 V at 1.08 V. VBCN, VBCP and VBP are not used.
+* The output works near the low rail, where Ctune sits one follower Vsg
+* below the triode gates. VBCN and VBCP are not used.
 
 * input pair
-* 700 um2 a device for a pair offset of 0.21 mV at one sigma. In weak
-* inversion at 1 uA each it gives 21 to 36 uS over the corners.
+* 700 um2 a device for a pair offset of 0.21 mV at one sigma. At 2 uA each,
+* in weak to moderate inversion, the pair sets the loop's transconductance.
 xm1 foldl INP tail VSS sg13_lv_nmos w=70u l=10u ng=7
 xm2 foldr INN tail VSS sg13_lv_nmos w=70u l=10u ng=7
 
 * tail
-* 2 uA, two fingers of the bias reference's 2 um width, since a wider
-* finger runs about 15 percent above the reference's density
-xmt tail VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+* 4 uA in four fingers of the bias reference's 2 um width
+xmt tail VBN VSS VSS sg13_lv_nmos w=8u l=4u ng=4
 
 * folding sources
-* 1.8 uA each, 3.5 times xpa at its density, so each branch keeps 0.75 uA.
-* Long devices lower their offset against the pair.
-xms1 foldl gp VDD VDD sg13_lv_pmos w=35u l=10u ng=4
-xms2 foldr gp VDD VDD sg13_lv_pmos w=35u l=10u ng=4
+* 2.5 uA each, 1.25 times xpa at its density, so each output branch keeps
+* 0.5 uA. The area and the low gm against the pair hold their offset share
+* near 0.1 mV.
+xms1 foldl gp VDD VDD sg13_lv_pmos w=25u l=20u ng=5
+xms2 foldr gp VDD VDD sg13_lv_pmos w=25u l=20u ng=5
 
 * folding cascodes
-* deep in weak inversion for the least drop
-xmc1 left gc foldl VDD sg13_lv_pmos w=25u l=2u ng=3
-xmc2 out gc foldr VDD sg13_lv_pmos w=25u l=2u ng=3
+* weak inversion for the least drop
+xmc1 left gc foldl VDD sg13_lv_pmos w=20u l=2u ng=4
+xmc2 out gc foldr VDD sg13_lv_pmos w=20u l=2u ng=4
 
 * output mirror
-* The kit's NMOS has a low output resistance even at 10 um, so the mirror
-* cascodes are regulated by xnbl and xnbr.
-xnc1 left bl mirl VSS sg13_lv_nmos w=10u l=2u ng=1
-xnc2 out br mirr VSS sg13_lv_nmos w=10u l=2u ng=1
-* The 100 kOhm degeneration halves the mirror's offset against the pair.
-xnm1 mirl left degl VSS sg13_lv_nmos w=2u l=10u ng=1
-xnm2 mirr left degr VSS sg13_lv_nmos w=2u l=10u ng=1
-xrdegl degl VSS VSS rppd w=0.5u l=96u b=1
-xrdegr degr VSS VSS rppd w=0.5u l=96u b=1
+* The mirror gate is on the cascode drain, and the cascodes hold the mirror
+* drains a few Ut above VSS, so the output reaches down to about 0.25 V.
+xnc1 left ncas mirl VSS sg13_lv_nmos w=10u l=2u ng=2
+xnc2 out nboost mirr VSS sg13_lv_nmos w=10u l=2u ng=2
+xnm1 mirl left VSS VSS sg13_lv_nmos w=8u l=24u ng=2
+xnm2 mirr left VSS VSS sg13_lv_nmos w=8u l=24u ng=2
 
-* mirror cascode boosters
-* Each holds its mirror's drain one Vgs above VSS, which leaves the mirror
-* 0.10 V at ff_hot and 0.24 V at ss_cold, and runs on 0.27 uA from half of
-* xpa. The booster current must not share the degeneration. When it did, a
-* low output cut the booster off, the degeneration drop fell, and the mirror
-* sank more. The output then latched low until the input passed 2.7 mV, and
-* a DC sweep of the input read that as an offset.
-xnbl bl mirl VSS VSS sg13_lv_nmos w=2u l=8u ng=1
-xnbr br mirr VSS VSS sg13_lv_nmos w=2u l=8u ng=1
-xpbl bl gp VDD VDD sg13_lv_pmos w=5u l=10u ng=1
-xpbr br gp VDD VDD sg13_lv_pmos w=5u l=10u ng=1
+* output cascode booster
+* Holds the output mirror's drain at the diode side's, which multiplies the
+* output resistance and removes the mirror's Vds error. A PMOS pair senses
+* the drains at about 0.1 V.
+xbt btail gp VDD VDD sg13_lv_pmos w=5u l=20u ng=1
+xb1 bd1 mirl btail VDD sg13_lv_pmos w=4u l=2u ng=1
+xb2 nboost mirr btail VDD sg13_lv_pmos w=4u l=2u ng=1
+xb3 bd1 bd1 VSS VSS sg13_lv_nmos w=1u l=12u ng=1
+xb4 nboost bd1 VSS VSS sg13_lv_nmos w=1u l=12u ng=1
+
+* nmos cascode reference
+* A diode of one twentieth of the cascode's W/L at the same current lifts
+* the cascode gate by n Ut ln 20, which leaves the mirror about 4 Ut.
+xcbs ncas gp VDD VDD sg13_lv_pmos w=5u l=20u ng=1
+xcbd ncas ncas VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * pmos cascode reference
 * xpa sets the folding sources' gate, and the cascode gate sits one resistor
-* drop of 0.07 to 0.09 V below it. The folding sources keep 0.13 to 0.18 V. A
-* self-cascode left them 0.1 V, in triode, and A0 fell to 1500 at ss_hot.
-xpsink1 gc VBN sink VSS sg13_lv_nmos w=2u l=4u ng=1
-xpsink2 sink VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
-xpa gp gp VDD VDD sg13_lv_pmos w=10u l=10u ng=1
-xrcas gp gc VSS rppd w=0.5u l=95u b=2
+* drop below it, so the folding sources keep about 0.2 V.
+xpsink gc VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+xpa gp gp VDD VDD sg13_lv_pmos w=20u l=20u ng=4
+xrcas gp gc VSS rppd w=0.5u l=13u b=0
+
+* sleep state
+* With the bias off every gate of the output stage is held at its rail. The
+* switches are long, since a kit NMOS of one square conducts about 10 nA at
+* zero Vgs at ff_hot, and off on the mirror gate that offset the input by
+* 0.2 mV.
+xgpoff gp BIAS_EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+xncoff ncas bias_en_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+xnboff nboost bias_en_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+xmgoff left bias_en_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 
 * controls
+xenableinv bias_en_n BIAS_EN VDD VSS sg13g2_inv_1
 xholdinv hold_n HOLD VDD VSS sg13g2_inv_1
+xparkgate park HOLD bias_en_n VDD VSS sg13g2_nor2_1
+xparkinv park_n park VDD VSS sg13g2_inv_1
 xpresetinv preset_n PRESET VDD VSS sg13g2_inv_1
 
 * hold switch
-* A transmission gate. A series NMOS and PMOS left the PMOS near its
-* threshold at the lock voltage, and its rectified ripple put Vtune 30 mV
-* above the integrator output. Off, both gates are driven well beyond their
-* sources, since the parked output sits near Vtune.
-xhn out HOLD VTUNE VSS sg13_lv_nmos w=1u l=0.5u ng=1
-xhp out hold_n VTUNE VDD sg13_lv_pmos w=2u l=0.5u ng=1
+* Two NMOS devices in series, since Ctune sits low. While the hold is open
+* the keeper holds their middle node at Ctune, so xh1 stands with only the
+* keeper's offset across it and its gate far below both sides. xh2 then takes
+* whatever the parked or sleeping output does, and its off current, about
+* 7 nA at ff_hot, comes from the keeper.
+xh1 ctune HOLD hmid VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xh2 hmid HOLD out VSS sg13_lv_nmos w=0.5u l=2u ng=1
 
 * park switch
-* While the hold is open the output is parked on Vpreset, near Vtune, so that
-* closing the hold kicks Vtune by less than 0.1 mV. Vpreset takes the
-* integrator's output current meanwhile, at most one folding source's current.
-xkn out hold_n VPRESET VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xkp out HOLD VPRESET VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* While the hold is open and the bias runs, the output is parked on Vpreset,
+* near Ctune, so that closing the hold kicks Ctune by little. Vpreset takes
+* the output current meanwhile. Off in sleep.
+xkn out park VPRESET VSS sg13_lv_nmos w=0.5u l=1u ng=1
+xkp out park_n VPRESET VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * preset switch
-* series for the same reason as the hold switch, since Vpreset may fall in sleep
-* At ss_cold both devices pass 0.56 V with little overdrive. These widths bring
-* 40 pF from 0 V to within 1% of Vpreset in 2.3 us, and only the NMOS, with
-* 2 um of drain, sits on Vtune.
-xpn VTUNE PRESET pmid VSS sg13_lv_nmos w=4u l=0.5u ng=2
-xpp pmid preset_n VPRESET VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* Two NMOS devices in series, since Ctune and Vpreset sit low. Only xpn, with
+* 1 um of drain, sits on Ctune.
+xpn ctune PRESET pmid VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xpp pmid PRESET VPRESET VSS sg13_lv_nmos w=1u l=1u ng=1
+
+* keeper reference
+* A PMOS and an NMOS diode in series across the supply, long and narrow,
+* give tens of nA at every corner. It runs always.
+xkrp kref kref VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
+xkrn kref kref VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1
+
+* keeper
+* A follower of Ctune that holds the middle nodes of the hold and preset
+* switches at Ctune, so the off devices on Ctune stand with only its offset
+* across them.
+xkt ktail kref VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
+xk1 kd1 ctune ktail VDD sg13_lv_pmos w=1u l=1u ng=1
+xk2 keep keep ktail VDD sg13_lv_pmos w=1u l=1u ng=1
+xk3 kd1 kd1 VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+xk4 keep kd1 VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+
+* keeper switches
+* The keeper holds each middle node while its switch is open.
+xshm hmid hold_n keep VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xspm pmid preset_n keep VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* gate follower
+* Drives the triode gates one Vsg above Ctune. Its gate of 1 um2 is the only
+* gate on Ctune apart from the keeper's, and W/L of 16 keeps Vsg low.
+xfollow VTUNE ctune VSS VTUNE sg13_lv_pmos w=4u l=0.25u ng=1
+xfsource VTUNE VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * tuning capacitor
 * five units of 8.0 pF, 40.0 pF in all, bottom plates on VSS
-xct1 VTUNE VSS cap_cmim w=73u l=73u
-xct2 VTUNE VSS cap_cmim w=73u l=73u
-xct3 VTUNE VSS cap_cmim w=73u l=73u
-xct4 VTUNE VSS cap_cmim w=73u l=73u
-xct5 VTUNE VSS cap_cmim w=73u l=73u
+xct1 ctune VSS cap_cmim w=73u l=73u
+xct2 ctune VSS cap_cmim w=73u l=73u
+xct3 ctune VSS cap_cmim w=73u l=73u
+xct4 ctune VSS cap_cmim w=73u l=73u
+xct5 ctune VSS cap_cmim w=73u l=73u
 
 * wire estimates
 cwout out VSS 20f
-cwtune VTUNE VSS 50f
+cwtune ctune VSS 50f
+cwkeep keep VSS 10f
+cwhmid hmid VSS 5f
+cwpmid pmid VSS 5f
 
 .ends integrator
