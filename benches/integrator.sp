@@ -4,7 +4,7 @@ Loop integrator block bench: gain and offset across the lock range, follower gat
 .include ../cells/bias.spice
 
 * supplies
-* Each circuit has its own supply source, so its current is read alone.
+* Each integrator has its own supply source, so its current is read alone.
 vvdd VDD 0 {vdd}
 vvdd_gain VDD_GAIN VDD 0
 vvdd_hold VDD_HOLD VDD 0
@@ -14,7 +14,7 @@ vvss VSS 0 0
 * The real bias, enabled throughout by a kit inverter.
 ven_gain_drive en_gain_drive 0 0
 xen_gain_driver EN_GAIN en_gain_drive VDD VSS sg13g2_inv_1
-xbias_gain VDD_GAIN VSS EN_GAIN VBN VBCN VBCP VBP VCM VDRP VDRN VPRESET bias
+xbias_gain VDD VSS EN_GAIN VBN VBCN VBCP VBP VCM VDRP VDRN VPRESET bias
 
 * gain circuit controls
 * hold closed, preset open
@@ -41,12 +41,13 @@ cgain_gates gain_vtune VSS 2.1p
 * The real bias, switched off at 41 us by a kit inverter.
 ven_hold_drive en_hold_drive 0 pwl(0 0 41u 0 41.002u {vdd})
 xen_hold_driver EN_HOLD en_hold_drive VDD VSS sg13g2_inv_1
-xbias_hold VDD_HOLD VSS EN_HOLD HVBN HVBCN HVBCP HVBP HVCM HVDRP HVDRN HVPRESET bias
+xbias_hold VDD VSS EN_HOLD HVBN HVBCN HVBCP HVBP HVCM HVDRP HVDRN HVPRESET bias
 
 * hold circuit controls
-* Preset from 2 us to 8 us, hold closed from 8.5 us to 40 us, then the bias
-* off one cycle after the hold opens, as in the sleep sequence.
-vhold_preset_drive hold_preset_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 8u 0 8.002u {vdd})
+* Preset until 8 us, so that Ctune is defined in the operating points, hold
+* closed from 8.5 us to 40 us, then the bias off one cycle after the hold
+* opens, as in the sleep sequence.
+vhold_preset_drive hold_preset_drive 0 pwl(0 0 8u 0 8.002u {vdd})
 xhold_preset_driver HOLD_PRESET hold_preset_drive VDD VSS sg13g2_inv_1
 vhold_hold_drive hold_hold_drive 0 pwl(0 {vdd} 8.5u {vdd} 8.502u 0 40u 0 40.002u {vdd})
 xhold_hold_driver HOLD_HOLD hold_hold_drive VDD VSS sg13g2_inv_1
@@ -61,7 +62,7 @@ chold_gates hold_vtune VSS 2.1p
 
 .control
 set num_threads=1
-save gain_vtune gain_inp VCM VDD xgain.ctune xgain.out xgain.foldr xgain.mirr hold_vtune xhold.ctune xhold.hmid
+save gain_vtune gain_inp VCM VDD i(vvdd_gain) i(vvdd_hold) xgain.ctune xgain.out xgain.foldr xgain.mirr hold_vtune xhold.ctune xhold.hmid
 
 * targets from the supply
 * The triode gates lock between 0.6 V and VDD - 0.2 V over the corners. The
@@ -118,6 +119,8 @@ let offset_high_uv = 1e6 * (v(gain_inp) - v(VCM))
 let vds_high_p = v(xgain.foldr) - v(xgain.out)
 let vds_high_n = v(xgain.out) - v(xgain.mirr)
 let out_vds_high_v = min(vds_high_p, vds_high_n)
+let supply_ua = -1e6 * i(vvdd_gain)
+set supply = "$&supply_ua"
 set ctune_high = "$&ctune_high_v"
 set offset_high = "$&offset_high_uv"
 set out_vds_high = "$&out_vds_high_v"
@@ -137,6 +140,7 @@ let unity_low_khz = $unity_low
 let ctune_high_v = $ctune_high
 let offset_high_uv = $offset_high
 let out_vds_high_v = $out_vds_high
+let supply_ua = $supply
 let offset_uv = offset_low_uv
 if abs(offset_high_uv) > abs(offset_uv)
   let offset_uv = offset_high_uv
@@ -152,6 +156,7 @@ echo "out_vds_low_v = $&out_vds_low_v"
 echo "out_vds_high_v = $&out_vds_high_v"
 echo "unity_low_khz = $&unity_low_khz"
 echo "unity_high_khz = $&unity_high_khz"
+echo "supply_ua = $&supply_ua"
 
 * follower gate
 let follower_w = @n.xgain.xfollow.nsg13_lv_pmos[w]
@@ -161,20 +166,23 @@ echo "follower_gate_um2 = $&follower_gate_um2"
 
 * leakage with the bias off
 * Leakage is positive when Ctune falls, over 40 us from 9 us after the bias
-* goes off, on the nominal 40 pF.
+* goes off, on the nominal 32 pF.
 tran 20n 90u 0 100n
-meas tran ctune_hold find v(xhold.ctune) at=39u
-meas tran vtune_hold find v(hold_vtune) at=39u
+meas tran ctune_held find v(xhold.ctune) at=39u
+meas tran vtune_held find v(hold_vtune) at=39u
 meas tran ctune_start find v(xhold.ctune) at=50u
 meas tran ctune_end find v(xhold.ctune) at=90u
 meas tran middle_end find v(xhold.hmid) at=90u
-let leak_na = 1e9 * 40p * (ctune_start - ctune_end) / 40u
+meas tran sleep_supply avg i(vvdd_hold) from=50u to=90u
+let leak_na = 1e9 * 32p * (ctune_start - ctune_end) / 40u
 let keeper_offset_mv = 1e3 * (middle_end - ctune_end)
-let ctune_hold_v = ctune_hold
-let vtune_hold_v = vtune_hold
+let ctune_hold_v = ctune_held
+let vtune_hold_v = vtune_held
+let sleep_na = -1e9 * sleep_supply
 echo "ctune_hold_v = $&ctune_hold_v"
 echo "vtune_hold_v = $&vtune_hold_v"
 echo "keeper_offset_mv = $&keeper_offset_mv"
+echo "sleep_na = $&sleep_na"
 echo "leak_na = $&leak_na"
 .endc
 

@@ -37,7 +37,7 @@ xbias VDD VSS BIAS_EN VBN VBCN VBCP VBP VCM VDRP VDRN VPRESET bias
 xrefgen VDD VSS REF VDRP VDRN DRP DRN PH PHB refgen
 xmaster VDD VSS DRP DRN MASTER_P MASTER_N VTUNE VCM VBN VBCN VBCP VBP master
 xpd VDD VSS MASTER_P MASTER_N PH PHB FILTER_P FILTER_N pd
-xintegrator VDD VSS FILTER_N FILTER_P VTUNE VPRESET HOLD PRESET VBN VBCN VBCP VBP integrator
+xintegrator VDD VSS FILTER_N FILTER_P VTUNE VPRESET HOLD PRESET VBN VBCN VBCP VBP BIAS_EN integrator
 
 * slave gate load on Vtune
 * The slave's eight triode gates and the Vtune wire are the rest of the load.
@@ -45,7 +45,7 @@ cw_vtune VTUNE VSS 100f
 
 .control
 set num_threads=1
-save v(VTUNE)
+save v(VTUNE) v(xintegrator.ctune)
 tran 10n 200u 0 20n
 
 * Vtune sampled once a reference period
@@ -98,6 +98,9 @@ echo "vtune_step_mv = $&step_mv"
 if abs(step) > 0.2m
   echo "overshoot_pct = $&overshoot_pct"
 end
+
+* held level before the step
+meas tran ctune_v find v(xintegrator.ctune) at=79.5u
 .endc
 
 .end

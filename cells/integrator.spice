@@ -123,12 +123,14 @@ xfollow VTUNE ctune VSS VTUNE sg13_lv_pmos w=4u l=0.25u ng=1
 xfsource VTUNE VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * tuning capacitor
-* five units of 8.0 pF, 40.0 pF in all, bottom plates on VSS
+* four units of 8.0 pF, 32.0 pF in all, bottom plates on VSS. With the pair's
+* 2 uA this puts the integrator's unity gain between 150 and 370 kHz over the
+* corners, which gives a time constant near 15 us at K_t of 2 per V and about
+* 14% of overshoot at 5 per V.
 xct1 ctune VSS cap_cmim w=73u l=73u
 xct2 ctune VSS cap_cmim w=73u l=73u
 xct3 ctune VSS cap_cmim w=73u l=73u
 xct4 ctune VSS cap_cmim w=73u l=73u
-xct5 ctune VSS cap_cmim w=73u l=73u
 
 * wire estimates
 cwout out VSS 20f
