@@ -100,6 +100,53 @@ Hold switch
    lock voltage, and the ripple that it rectified put Vtune 30 mV above the
    integrator output. The hold switch is a transmission gate.
 
+Gate follower level
+   The triode gates are driven from Ctune by a PMOS source follower. The
+   first follower, one device of W/L 1 and 1 um2 of gate at 1 uA, needed a
+   Vsg of 0.38 V at ff_hot to 0.55 V at ss_cold in an operating point of the
+   follower alone at the five corners. With the gates locked near 0.6 V that
+   left Ctune between 0.05 and 0.22 V, below the reach of a cascoded output.
+   The follower is now W/L 16 with the same 1 um2 of gate (w=4u l=0.25u),
+   which needs 0.23 to 0.46 V.
+
+Output stage near the low rail
+   Ctune now sits between about 0.15 and 0.9 V over the corners. The first
+   output stage, a wide-swing cascode mirror with its drains about 4 Ut above
+   VSS, gave A0 of 1214 at tt with Ctune at 0.234 V in the integrator bench,
+   since its NMOS cascode had 0.115 V and a gm/gds of 21. A booster with a
+   PMOS pair, which senses the mirror drains near 0.1 V and holds the output
+   side at the diode side, raised A0 to 11500 there.
+
+Booster offset
+   The booster's load diodes first ran at about twice the density of the
+   cascode reference. Its output then sat 70 mV from its diode side, and at
+   ff_hot the mirror drains stood 5.5 mV apart, which put the input offset at
+   -574 uV at the low end. Diodes at the cascode reference's density brought
+   it to -413 uV.
+
+Sleep switches of the output stage
+   The switches that hold the output stage's gates at the rails in sleep
+   were first of one square. At ff_hot the one on the mirror gate still
+   conducted a few nA while the bias ran, since a kit NMOS of one square
+   conducts about 10 nA at zero Vgs there. The input offset at the low end
+   moved by 70 uV. Switches of W/L 0.075 brought it to -343 uV.
+
+Sleep keeper on the output
+   The keeper first held the parked output itself. At ff_hot the output
+   stage, off with its gates at the rails, still sank tens of nA, and the
+   keeper, whose tail carries 65 nA there, stood 400 mV below Ctune in the
+   hold case of the integrator bench. The hold switch is now two NMOS devices
+   in series, and the keeper holds their middle node and the preset switch's.
+   Its only loads are the off currents of the long outer devices, and it
+   stands 60 mV below Ctune at ff_hot, which leaves the inner devices' gates
+   0.57 V below both of their sides. Ctune then loses 0.03 nA.
+
+Operating points of the integrator bench
+   With the hold case's Ctune floating at time zero, every operating point of
+   the bench at ff_cold failed and fell back to a transient one, which left
+   the gain circuit's output latched at VSS. The hold case now presets Ctune
+   from time zero.
+
 Benches
 -------
 

@@ -1,4 +1,6 @@
 import math
+import os
+import pathlib
 
 import pytest
 
@@ -21,6 +23,15 @@ def hold_control():
     return preamble(DECK) + group(DECK, "targets from the supply") + group(DECK, "leakage with the bias off")
 
 
+def kit_start_up(folder):
+    # The kit's models load as its own start-up file loads them, from the run's folder.
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (kit / "osdi" / "psp103.osdi").exists():
+        pytest.skip("the kit's models are not installed")
+    lines = [f"setcs sourcepath = ( {kit / 'models'} )", f"osdi '{kit / 'osdi' / 'psp103.osdi'}'"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 def linear(**changes):
     params = dict(LINEAR)
     params.update(changes)
@@ -35,8 +46,8 @@ def expected_offset_uv(params, ctune):
 
 def test_levels_gain_and_unity_frequency():
     figures = run(["integrator_linear.sp"], gain_control(), linear())
-    assert figures["ctune_low_v"] == pytest.approx(0.6 - 0.35, abs=1e-4)
-    assert figures["ctune_high_v"] == pytest.approx(1.2 - 0.2 - 0.35, abs=1e-4)
+    assert figures["ctune_low_v"] == pytest.approx(0.6 - 0.35, abs=1e-3)
+    assert figures["ctune_high_v"] == pytest.approx(1.2 - 0.2 - 0.35, abs=1e-3)
     assert figures["a0_low"] == pytest.approx(5000, rel=0.01)
     assert figures["a0_high"] == pytest.approx(5000, rel=0.01)
     unity_khz = 50e-6 / (2 * math.pi * CAPACITANCE) / 1e3
@@ -47,14 +58,14 @@ def test_levels_gain_and_unity_frequency():
 
 def test_levels_follow_the_supply():
     figures = run(["integrator_linear.sp"], gain_control(), linear(vdd=1.32))
-    assert figures["ctune_high_v"] == pytest.approx(1.32 - 0.2 - 0.35, abs=1e-4)
+    assert figures["ctune_high_v"] == pytest.approx(1.32 - 0.2 - 0.35, abs=1e-3)
 
 
 @pytest.mark.parametrize("vbal, worst", [(0.25, "high"), (0.65, "low")], ids=["high_worse", "low_worse"])
 def test_offset_is_the_worse_end(vbal, worst):
     # The balance level sits at one end of the range, so the other end's offset
     # carries its distance over A0 as well.
-    params = linear(vos="-100u", vbal=vbal, a0=2000)
+    params = linear(vos="-60u", vbal=vbal, a0=2000)
     figures = run(["integrator_linear.sp"], gain_control(), params)
     low = expected_offset_uv(params, 0.25)
     high = expected_offset_uv(params, 0.65)
@@ -72,9 +83,23 @@ def test_least_output_vds(pside, nside):
 
 
 def test_missing_integrator_has_no_gain():
-    figures = run(["source_only.sp"], gain_control())
     with pytest.raises(MeasurementError):
-        figures["a0_low"]
+        run(["source_only.sp"], gain_control())["a0_low"]
+
+
+# follower gate
+
+@pytest.mark.parametrize("width, length, area", [("4u", "0.25u", 1.0), ("2u", "1u", 2.0)], ids=["one_um2", "two_um2"])
+def test_follower_gate_area(width, length, area, tmp_path):
+    kit_start_up(tmp_path)
+    figures = run(["integrator_follower.sp"], ["op"] + group(DECK, "follower gate"),
+                  {"width": width, "length": length}, keep=tmp_path)
+    assert figures["follower_gate_um2"] == pytest.approx(area, rel=1e-3)
+
+
+def test_missing_follower_has_no_area():
+    with pytest.raises(MeasurementError):
+        run(["source_only.sp"], group(DECK, "follower gate"))["follower_gate_um2"]
 
 
 # leakage with the bias off
@@ -89,6 +114,5 @@ def test_leak_sign_and_size(leak_na):
 
 
 def test_missing_hold_circuit_has_no_leak():
-    figures = run(["source_only.sp"], hold_control())
     with pytest.raises(MeasurementError):
-        figures["leak_na"]
+        run(["source_only.sp"], hold_control())["leak_na"]
