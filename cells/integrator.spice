@@ -57,14 +57,13 @@ xpa gp gp VDD VDD sg13_lv_pmos w=20u l=20u ng=4
 xrcas gp gc VSS rppd w=0.5u l=13u b=0
 
 * sleep state
-* With the bias off every gate of the output stage is held at its rail. The
-* switches are long, since a kit NMOS of one square conducts about 10 nA at
-* zero Vgs at ff_hot, and off on the mirror gate that offset the input by
-* 0.2 mV.
+* With the bias off the output stage's sources and cascodes are held off at
+* the rails. The switches are long and narrow, since a kit NMOS of one square
+* conducts about 10 nA at zero Vgs at ff_hot. The mirror gate has none, as even
+* a narrow switch there offset the input by 0.27 mV at ff_hot.
 xgpoff gp BIAS_EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
 xncoff ncas bias_en_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 xnboff nboost bias_en_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
-xmgoff left bias_en_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 
 * controls
 xenableinv bias_en_n BIAS_EN VDD VSS sg13g2_inv_1

@@ -129,7 +129,9 @@ Sleep switches of the output stage
    were first of one square. At ff_hot the one on the mirror gate still
    conducted a few nA while the bias ran, since a kit NMOS of one square
    conducts about 10 nA at zero Vgs there. The input offset at the low end
-   moved by 70 uV. Switches of W/L 0.075 brought it to -343 uV.
+   moved by 70 uV. A switch of W/L 0.075 still left -343 uV, and without any
+   switch on the mirror gate the offset is -77 uV. The other gates keep
+   switches of W/L 0.075.
 
 Sleep keeper on the output
    The keeper first held the parked output itself. At ff_hot the output
