@@ -4,13 +4,14 @@
 xbias VDD VSS bias_en VBN VBCN VBCP VBP VCM VDRP VDRN VPRESET bias
 
 * sequencer and missing-REF detector
-xsequencer VDD VSS REF EN RST_N ref_ok bias_en preset hold_sequence clamp_sequence ready_sequence sequencer
-xrefdet VDD VSS REF ref_ok refdet
+xsequencer VDD VSS REF EN RST_N ref_ok ref_run bias_en preset hold_sequence clamp_sequence ready_sequence sequencer
+xrefdet VDD VSS REF ref_ok ref_run refdet
 
-* ref_ok gating
-* The sequencer also resets on a low ref_ok, but only through its bridges.
-* These gates act on the switches directly, whether or not REF runs.
-xhold_gate hold hold_sequence ref_ok VDD VSS sg13g2_and2_1
+* ref_ok and ref_run gating
+* The sequencer also resets on a low ref_ok and clears its hold on a low
+* ref_run, but only through its bridges. These gates act on the switches
+* directly, whether or not REF runs. A short gap opens the hold alone.
+xhold_gate hold hold_sequence ref_ok ref_run VDD VSS sg13g2_and3_1
 xready_gate READY ready_sequence ref_ok VDD VSS sg13g2_and2_1
 xref_lost ref_lost ref_ok VDD VSS sg13g2_inv_1
 xclamp_gate clamp clamp_sequence ref_lost VDD VSS sg13g2_or2_1

@@ -1,4 +1,4 @@
-.subckt refdet VDD VSS REF REF_OK
+.subckt refdet VDD VSS REF REF_OK REF_RUN
 
 * current reference
 * A PMOS beta multiplier with a width ratio of 8 and a triode PMOS as its
@@ -67,11 +67,12 @@ xload_diode mirror mirror VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
 xload compare mirror VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1
 
 * gain stage
-* The sink, half the width of the reference mirror, limits the stage current
-* while detect is high. The gain device is short so that it lifts detect
-* quickly on return.
+* The sink limits the stage current while detect is high. At 0.15 um width
+* it carries nearly the reference current, so its length is doubled to 40 um,
+* which the long gap can afford. The gain device is short so that it lifts
+* detect quickly on return.
 xgain detect compare VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
-xsink detect bias_n VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+xsink detect bias_n VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1
 
 * snap latch
 * The sink lowers detect at a few V/us, too slowly for a kit gate, whose
@@ -87,10 +88,58 @@ xrelease_low feedback ramp_low VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xrelease_high feedback ramp_high VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * output
-* minimum devices with a stacked NMOS for the off current at 125 C
-xrestore_p ok_level fail VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
-xrestore_n1 ok_level fail restore_source VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* Minimum devices with a stacked NMOS for the off current at 125 C. A kit
+* buffer here leaked 18 nA at ff_hot, so the inverter drives the gates
+* outside directly.
+xrestore_p REF_OK fail VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+xrestore_n1 REF_OK fail restore_source VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xrestore_n2 restore_source fail VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xbuffer REF_OK ok_level VDD VSS sg13g2_buf_1
+
+* short-gap ramps
+* Each source copies about two thirds of the reference current, and a
+* switch in series turns it off while its ramp is reset, so each ramp draws
+* current only while it runs. The ramps cross the threshold near 0.45 us and
+* the comparator's delay sets the rest of the trip time. A steep ramp keeps
+* that delay and the offset short in time. A smaller capacitor let the flag
+* trip while REF ran, in the first microseconds after a long gap at ff_hot.
+xshort_switch_low short_supply_low REF VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+xshort_source_low short_low bias_p short_supply_low VDD sg13_lv_pmos w=0.3u l=3u ng=1
+xshort_reset_low short_low REF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xshort_capacitor_low short_low VSS cap_cmim w=1.4u l=1.4u
+* wire estimate
+cwire_short_low short_low VSS 1f
+xshort_switch_high short_supply_high ref_n VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+xshort_source_high short_high bias_p short_supply_high VDD sg13_lv_pmos w=0.3u l=3u ng=1
+xshort_reset_high short_high ref_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xshort_capacitor_high short_high VSS cap_cmim w=1.4u l=1.4u
+* wire estimate
+cwire_short_high short_high VSS 1f
+
+* short-gap comparator
+* Small input devices keep the comparator's nodes light at nA currents.
+xshort_input_low short_mirror short_low short_tail VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+xshort_input_high short_mirror short_high short_tail VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+xshort_input_threshold short_compare threshold short_tail VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+xshort_tail short_tail bias_n VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+xshort_load_diode short_mirror short_mirror VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+xshort_load short_compare short_mirror VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
+
+* short-gap gain stage and snap latch
+* As in the long-gap path, with the sink at 20 um for speed. The feedback
+* and release devices stay at minimum length, because an off NMOS of 0.5 um
+* length leaked ten times more at ff_hot.
+xshort_gain short_detect short_compare VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+xshort_sink short_detect bias_n VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1
+xshort_reader_p short_fail short_detect VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+xshort_reader_n1 short_fail short_detect short_reader_source VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xshort_reader_n2 short_reader_source short_detect VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xshort_feedback short_detect short_fail short_feedback VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xshort_release_low short_feedback short_low VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xshort_release_high short_feedback short_high VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* short-gap output
+xshort_restore_p REF_RUN short_fail VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1
+xshort_restore_n1 REF_RUN short_fail short_restore_source VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xshort_restore_n2 short_restore_source short_fail VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 .ends refdet

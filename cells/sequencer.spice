@@ -1,10 +1,11 @@
-.subckt sequencer VDD VSS REF EN RST_N REF_OK BIAS_EN PRESET HOLD CLAMP READY
+.subckt sequencer VDD VSS REF EN RST_N REF_OK REF_RUN BIAS_EN PRESET HOLD CLAMP READY
 
 * input buffers
 xbuffer_ref ref_buffered REF VDD VSS sg13g2_buf_1
 xbuffer_en en_buffered EN VDD VSS sg13g2_buf_1
 xbuffer_rst_n rst_n_buffered RST_N VDD VSS sg13g2_buf_1
 xbuffer_ref_ok ref_ok_buffered REF_OK VDD VSS sg13g2_buf_1
+xbuffer_ref_run ref_run_buffered REF_RUN VDD VSS sg13g2_buf_1
 
 * input bridges
 * One threshold at half the supply and no band between in_low and in_high.
@@ -17,6 +18,7 @@ aref_bridge [ref_buffered] [ref_digital] input_bridge
 aen_bridge [en_buffered] [en_digital] input_bridge
 arst_n_bridge [rst_n_buffered] [rst_n_digital] input_bridge
 aref_ok_bridge [ref_ok_buffered] [ref_ok_digital] input_bridge
+aref_run_bridge [ref_run_buffered] [ref_run_digital] input_bridge
 
 * sequencer logic
 * The inputs and outputs follow the port order of megaf_seq. The delay of
@@ -25,7 +27,7 @@ aref_ok_bridge [ref_ok_buffered] [ref_ok_digital] input_bridge
 * of an impossible output delay there.
 .model sequencer_logic d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/seq/megaf_seq.vvp"] delay=200p
-asequencer [ref_digital en_digital rst_n_digital ref_ok_digital]
+asequencer [ref_digital en_digital rst_n_digital ref_ok_digital ref_run_digital]
 + [bias_en_digital preset_digital hold_digital clamp_digital ready_digital]
 + sequencer_logic
 

@@ -100,6 +100,58 @@ Hold switch
    lock voltage, and the ripple that it rectified put Vtune 30 mV above the
    integrator output. The hold switch is a transmission gate.
 
+Sequencer and REF detector
+--------------------------
+
+Supply current of the short-gap detector
+   The first short-gap path copied the full reference current into each of
+   two free-running ramps and ran its comparator from a 0.3 um wide tail. The
+   refdet bench drew 124 nA at ff_hot against the 100 nA limit. Each new
+   branch carried about 10 nA there, and the kit buffer on REF_OK leaked a
+   further 18 nA. The ramp sources are now switched off while their ramps are
+   reset, the comparator and gain stage use 0.15 um wide devices, the
+   long-gap sink is 40 um long and REF_OK comes straight from the restoring
+   inverter. The bench then drew 94.7 nA at ff_hot.
+
+Leakage of the snap latch
+   The short-gap latch's feedback and release devices were first drawn 0.5 um
+   long to cut their off current. At ff_hot they leaked about 17 nA from
+   short_detect, ten times more than the minimum-length devices of the
+   long-gap latch, and are now of minimum length.
+
+Comparator delay of the short-gap flag
+   With the short-gap tail and sink 40 um long, the flag tripped 0.64 us
+   after the last edge at ff_hot and 0.94 us at ss_hot. Most of the spread
+   came from the comparator's delay at a few nA. At 20 um the spread fell to
+   0.58 to 0.82 us for the same ramps.
+
+Threshold divider length
+   A divider of 120 um devices saved 2 nA at ff_hot, but the threshold then
+   recovered slowly from the comparators' kickback after a long gap. The
+   short-gap flag tripped 33 ns early on the next missing pulse at ff_hot,
+   and the long gap grew to 2.68 us at ss_hot. The divider stays at 60 um.
+
+Short-gap flag after a long gap
+   With a ramp capacitor of 1.25 um the flag tripped 0.58 to 0.79 us after
+   the last edge over the five corners. At ff_hot it also tripped three times
+   in the first 1.5 us after the return from a long gap, with REF running.
+   The return pulls bias_p down by about 20 mV and the threshold by about
+   25 mV, and the beta multiplier takes several microseconds to settle, so
+   the ramps run fast. A ramp of 1.3 um with a 30 um sink also tripped there.
+   A ramp of 1.4 um trips 0.64 to 0.86 us after the last edge and stays high
+   while REF runs at every corner, also after a return. Decoupling
+   capacitors on bias_p and bias_n were tried instead, and with 6 um squares
+   the long gap at tt took 20 us, while with 12 um squares the reference did
+   not start at tt within the bench.
+
+Unknown outputs in the timing test
+   In Icarus 13.0, $isunknown returned true for outputs whose bits were all
+   known, so the first timing test reported an unknown output at every
+   change. The test compares the reduction of all outputs with x instead.
+   It also checked only on changes at first, and so passed a design whose
+   hold output had lost its reset and stayed unknown while reset was held.
+   It now also checks after every REF edge.
+
 Benches
 -------
 
