@@ -41,8 +41,8 @@ let return_low_s = -1
 let return_high_s = -1
 let short_gap_low_s = -1
 let short_gap_high_s = -1
-let short_return_low_s = -1
-let short_return_high_s = -1
+let short_returned_low_s = -1
+let short_returned_high_s = -1
 meas tran gap_low_s trig v(REF) val=$&half fall=1 td=9.5u targ v(REF_OK) val=$&half fall=1 td=9.5u
 meas tran return_low_s trig v(REF) val=$&half rise=1 td=18u targ v(REF_OK) val=$&half rise=1 td=18u
 meas tran gap_high_s trig v(REF) val=$&half rise=1 td=27u targ v(REF_OK) val=$&half fall=1 td=27u
@@ -50,9 +50,9 @@ meas tran return_high_s trig v(REF) val=$&half fall=1 td=35.5u targ v(REF_OK) va
 
 * short-gap flag on single missing pulses
 meas tran short_gap_low_s trig v(REF) val=$&half fall=1 td=39.5u targ v(REF_RUN) val=$&half fall=1 td=39.5u
-meas tran short_return_low_s trig v(REF) val=$&half rise=1 td=41u targ v(REF_RUN) val=$&half rise=1 td=41u
+meas tran short_returned_low_s trig v(REF) val=$&half rise=1 td=41u targ v(REF_RUN) val=$&half rise=1 td=41u
 meas tran short_gap_high_s trig v(REF) val=$&half rise=1 td=44u targ v(REF_RUN) val=$&half fall=1 td=44u
-meas tran short_return_high_s trig v(REF) val=$&half fall=1 td=45.5u targ v(REF_RUN) val=$&half rise=1 td=45.5u
+meas tran short_returned_high_s trig v(REF) val=$&half fall=1 td=45.5u targ v(REF_RUN) val=$&half rise=1 td=45.5u
 
 * glitch check while REF runs
 * The windows start 2 us after each return and end at the last edge before
@@ -94,8 +94,8 @@ let return_low_us = return_low_s * 1e6
 let return_high_us = return_high_s * 1e6
 let short_gap_low_us = short_gap_low_s * 1e6
 let short_gap_high_us = short_gap_high_s * 1e6
-let short_return_low_us = short_return_low_s * 1e6
-let short_return_high_us = short_return_high_s * 1e6
+let short_return_low_us = short_returned_low_s * 1e6
+let short_return_high_us = short_returned_high_s * 1e6
 let supply_na = -1e9 * min(run_first, run_second)
 let stopped_na = -1e9 * min(stop_low, stop_high)
 let return_na = -1e9 * return_low

@@ -78,7 +78,9 @@ end
 
 * event times
 * Each starts at -1 so that a failed meas is seen, and each figure below
-* is computed only from a time that was found.
+* is computed only from a time that was found. Levels are measured under
+* names of their own, since a meas of a 19-letter name prints a line that
+* reads as a figure.
 let ready_cold_s = -1
 let clamp_cold_s = -1
 let hold_cold_s = -1
@@ -114,33 +116,42 @@ meas tran bias_en_wake_s when v(BIAS_EN)=$&half rise=1 td=170u
 meas tran clamp_wake_s when v(CLAMP)=$&half fall=1 td=170u
 meas tran ready_wake_s when v(READY)=$&half rise=1 td=170u
 meas tran hold_wake_s when v(HOLD)=$&half rise=1 td=170u
-meas tran preset_wake max v(PRESET) from=170u to=194u
+meas tran preset_wake_level max v(PRESET) from=170u to=194u
 
 * missing pulses
 meas tran gap_low_open_s trig v(REF_RUN) val=$&half fall=1 td=194u targ v(HOLD) val=$&half fall=1 td=194u
 meas tran gap_low_close_s when v(HOLD)=$&half rise=1 td=196u
 meas tran gap_high_open_s trig v(REF_RUN) val=$&half fall=1 td=209u targ v(HOLD) val=$&half fall=1 td=209u
 meas tran gap_high_close_s when v(HOLD)=$&half rise=1 td=210.5u
-meas tran ready_gap_min min v(READY) from=190u to=225u
+meas tran ready_gap_level min v(READY) from=190u to=225u
 
 * lost REF with EN high
 meas tran refstop_bias_en_s trig v(REF_OK) val=$&half fall=1 targ v(BIAS_EN) val=$&half fall=1 td=232u
-meas tran bias_en_after_refstop find v(BIAS_EN) at=240u
-meas tran hold_after_refstop find v(HOLD) at=240u
-meas tran clamp_after_refstop find v(CLAMP) at=240u
-meas tran ready_after_refstop find v(READY) at=240u
+meas tran bias_en_after_refstop_level find v(BIAS_EN) at=240u
+meas tran hold_after_refstop_level find v(HOLD) at=240u
+meas tran clamp_after_refstop_level find v(CLAMP) at=240u
+meas tran ready_after_refstop_level find v(READY) at=240u
 meas tran ready_return_s when v(READY)=$&half rise=1 td=250u
 meas tran preset_return_s when v(PRESET)=$&half rise=1 td=250u
 
 * lost REF with EN falling
-meas tran bias_en_lost_asleep find v(BIAS_EN) at=389u
-meas tran ready_lost_asleep find v(READY) at=389u
-meas tran hold_lost_asleep find v(HOLD) at=389u
+meas tran bias_en_lost_asleep_level find v(BIAS_EN) at=389u
+meas tran ready_lost_asleep_level find v(READY) at=389u
+meas tran hold_lost_asleep_level find v(HOLD) at=389u
 
 * figures
 * REF rises at 0.25 us past each microsecond, so the n-th edge after the EN
 * edge at 4.6 us falls at 4.25 us + n us, and an output that follows it by
 * a few ns gives n when the edge time is floored.
+let preset_wake = preset_wake_level
+let ready_gap_min = ready_gap_level
+let bias_en_after_refstop = bias_en_after_refstop_level
+let hold_after_refstop = hold_after_refstop_level
+let clamp_after_refstop = clamp_after_refstop_level
+let ready_after_refstop = ready_after_refstop_level
+let bias_en_lost_asleep = bias_en_lost_asleep_level
+let ready_lost_asleep = ready_lost_asleep_level
+let hold_lost_asleep = hold_lost_asleep_level
 let ready_cold_edges = floor((ready_cold_s - 4.25e-6) * 1e6)
 let clamp_cold_edges = floor((clamp_cold_s - 4.25e-6) * 1e6)
 let hold_cold_edges = floor((hold_cold_s - 4.25e-6) * 1e6)
