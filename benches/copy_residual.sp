@@ -11,7 +11,7 @@ setplot const
 * The detector's DC output is the sum over odd k of Re H(jk wref)/k^2. It
 * rises with Vtune, so a positive sum means the master is fast.
 let low = 0.3
-let high = 1.0
+let high = 1.25
 repeat 18
   setplot const
   let middle = (low + high) / 2

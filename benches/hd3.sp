@@ -32,7 +32,7 @@ xmaster VDD VSS DRP DRN MOP MON VTUNE VCM VBN VBCN VBCP VBP master
 xpd VDD VSS MOP MON PH PHB FILTP FILTN pd
 vhold HOLD 0 0
 vpreset PRESET 0 0
-xintegrator VDD VSS FILTP FILTN VTUNE_HELD VPRESET HOLD PRESET VBN VBCN VBCP VBP integrator
+xintegrator VDD VSS FILTP FILTN VTUNE_HELD VPRESET HOLD PRESET VBN VBCN VBCP VBP EN integrator
 
 * slave input
 * 150 mV peak-to-peak differential at 200 kHz through 1 kOhm per side at VCM,

@@ -79,7 +79,7 @@ xmaster_copy VDD_COPY VSS DRP DRN MOP MON VTUNE_COPY VCM_COPY VBN_COPY VBCN_COPY
 xpd_copy VDD_COPY VSS MOP MON PH_COPY PHB_COPY FILTP_COPY FILTN_COPY pd
 vhold_copy HOLD_COPY 0 0
 vpreset_copy PRESET_COPY 0 0
-xintegrator_copy VDD_COPY VSS FILTP_COPY FILTN_COPY VTUNE_HELD_COPY VPRESET_COPY HOLD_COPY PRESET_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY integrator
+xintegrator_copy VDD_COPY VSS FILTP_COPY FILTN_COPY VTUNE_HELD_COPY VPRESET_COPY HOLD_COPY PRESET_COPY VBN_COPY VBCN_COPY VBCP_COPY VBP_COPY EN_COPY integrator
 
 .control
 set num_threads=1

@@ -150,7 +150,7 @@ xgnt VPRESET VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 * follower copy
 * The same PMOS follower and source as the one between Ctune and the triode gates, so VPRESET
 * sits in the Ctune domain and the replica's triode gates one Vsg above it.
-xgf VSS VPRESET replica_gate replica_gate sg13_lv_pmos w=1u l=1u ng=1
+xgf VSS VPRESET replica_gate replica_gate sg13_lv_pmos w=4u l=0.25u ng=1
 xgfs replica_gate VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * decoupling

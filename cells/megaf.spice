@@ -22,7 +22,7 @@ xclamp_gate clamp clamp_sequence ref_lost VDD VSS sg13g2_or2_1
 xrefgen VDD VSS REF VDRP VDRN DRP DRN PH PHB refgen
 xmaster VDD VSS DRP DRN master_p master_n VTUNE VCM VBN VBCN VBCP VBP master
 xpd VDD VSS master_p master_n PH PHB filter_p filter_n pd
-xintegrator VDD VSS filter_n filter_p VTUNE VPRESET hold preset VBN VBCN VBCP VBP integrator
+xintegrator VDD VSS filter_n filter_p VTUNE VPRESET hold preset VBN VBCN VBCP VBP bias_en integrator
 
 * filter
 xslave VDD VSS INP INN OUTP OUTN VTUNE VCM VBN VBCN VBCP VBP slave
