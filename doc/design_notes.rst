@@ -135,14 +135,25 @@ Short-gap flag after a long gap
    With a ramp capacitor of 1.25 um the flag tripped 0.58 to 0.79 us after
    the last edge over the five corners. At ff_hot it also tripped three times
    in the first 1.5 us after the return from a long gap, with REF running.
-   The return pulls bias_p down by about 20 mV and the threshold by about
-   25 mV, and the beta multiplier takes several microseconds to settle, so
-   the ramps run fast. A ramp of 1.3 um with a 30 um sink also tripped there.
-   A ramp of 1.4 um trips 0.64 to 0.86 us after the last edge and stays high
-   while REF runs at every corner, also after a return. Decoupling
-   capacitors on bias_p and bias_n were tried instead, and with 6 um squares
-   the long gap at tt took 20 us, while with 12 um squares the reference did
-   not start at tt within the bench.
+   The return pulls bias_p down by about 17 mV and the threshold by about
+   33 mV, and the beta multiplier takes several microseconds to settle, so
+   the ramps run fast against a low threshold. A ramp of 1.3 um with a 30 um
+   sink also tripped there. A ramp of 1.4 um trips 0.64 to 0.86 us after the
+   last edge and stays high while REF runs at every corner, also after a
+   return, and is the one built.
+
+   Other cures were run at ff_hot. With the 1.25 um ramp, threshold hold
+   capacitors of 6 um cut the threshold's dip to 18 mV, but the flag still
+   tripped. A start-up capacitor of 6 um or 9 um left the bias_p kick
+   unchanged, and at 9 um the bench drew 177 nA at ff_hot. Capacitors from bias_n to VSS and from bias_p
+   to VDD stopped the reference from starting properly at tt (6 um squares
+   gave a long gap of 20 us, 12 um squares no trip at all). A run with both
+   long-gap ramps clamped near 0.8 V by an ideal diode fixture halved the
+   bias_p kick, and the 1.25 um ramp then tripped 0.59 us after the last edge
+   and no more while REF ran, so most of the kick comes from the
+   long-gap ramps, which charge to the supply during a long gap. Limiting
+   their swing with devices of the kit would let the short-gap ramp shrink
+   back towards 1.25 um.
 
 Unknown outputs in the timing test
    In Icarus 13.0, $isunknown returned true for outputs whose bits were all
