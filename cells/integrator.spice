@@ -27,7 +27,8 @@ xmc2 out gc foldr VDD sg13_lv_pmos w=20u l=2u ng=4
 
 * output mirror
 * The mirror gate is on the cascode drain, and the cascodes hold the mirror
-* drains a few Ut above VSS, so the output reaches down to about 0.25 V.
+* drains a few Ut above VSS, so the output keeps its gain down to about
+* 0.25 V.
 xnc1 left ncas mirl VSS sg13_lv_nmos w=10u l=2u ng=2
 xnc2 out nboost mirr VSS sg13_lv_nmos w=10u l=2u ng=2
 xnm1 mirl left VSS VSS sg13_lv_nmos w=8u l=24u ng=2
@@ -76,8 +77,8 @@ xpresetinv preset_n PRESET VDD VSS sg13g2_inv_1
 * Two NMOS devices in series, since Ctune sits low. While the hold is open
 * the keeper holds their middle node at Ctune, so xh1 stands with only the
 * keeper's offset across it and its gate far below both sides. xh2 then takes
-* whatever the parked or sleeping output does, and its off current, about
-* 7 nA at ff_hot, comes from the keeper.
+* whatever the parked or sleeping output does, and its off current, a few nA
+* at ff_hot, comes from the keeper.
 xh1 ctune HOLD hmid VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xh2 hmid HOLD out VSS sg13_lv_nmos w=0.5u l=2u ng=1
 
@@ -90,13 +91,13 @@ xkp out park_n VPRESET VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * preset switch
 * Two NMOS devices in series, since Ctune and Vpreset sit low. Only xpn, with
-* 1 um of drain, sits on Ctune.
+* 0.38 um2 of drain, sits on Ctune, beside the 0.34 um2 of xh1.
 xpn ctune PRESET pmid VSS sg13_lv_nmos w=2u l=0.5u ng=2
 xpp pmid PRESET VPRESET VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * keeper reference
 * A PMOS and an NMOS diode in series across the supply, long and narrow,
-* give tens of nA at every corner. It runs always.
+* give from about 15 nA at ss_cold to 65 nA at ff_hot. It runs always.
 xkrp kref kref VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1
 xkrn kref kref VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1
 

@@ -149,6 +149,18 @@ Operating points of the integrator bench
    the gain circuit's output latched at VSS. The hold case now presets Ctune
    from time zero.
 
+Loop time constant over the corners
+   The integrator's unity-gain frequency on Ctune spans 2.5 times over the
+   corners, since the pair runs in weak inversion on the bias's flat tail
+   current. With Ctune of 40 pF it was 119 kHz at ss_hot, and in the loop
+   bench at ss_hot, with the first OTA's K_t of 1.9 per V, Vtune settled
+   with a time constant of about 26 us. It was still moving when the
+   reference stepped, and the bench read a step of -5.8 mV where +10 mV was
+   due. Ctune is now 32 pF, which puts the unity gain between 149 and
+   369 kHz, a time constant of about 15 us at K_t of 2 per V and about 14%
+   of overshoot at 5 per V. A tail current that rises with temperature, as
+   the unit OTA's will, narrows the span.
+
 Benches
 -------
 
