@@ -98,7 +98,8 @@ Integrator latch
 Hold switch
    A series NMOS and PMOS hold switch left the PMOS near its threshold at the
    lock voltage, and the ripple that it rectified put Vtune 30 mV above the
-   integrator output. The hold switch is a transmission gate.
+   integrator output. The first circuit's hold switch was therefore a
+   transmission gate.
 
 Gate follower level
    The triode gates are driven from Ctune by a PMOS source follower. The
@@ -110,7 +111,8 @@ Gate follower level
    which needs 0.23 to 0.46 V.
 
 Output stage near the low rail
-   Ctune now sits between about 0.15 and 0.9 V over the corners. The first
+   Over the corners and both ends of the lock range Ctune runs from 0.14 to
+   0.89 V. The first
    output stage, a wide-swing cascode mirror with its drains about 4 Ut above
    VSS, gave A0 of 1214 at tt with Ctune at 0.234 V in the integrator bench,
    since its NMOS cascode had 0.115 V and a gm/gds of 21. A booster with a
@@ -157,9 +159,27 @@ Loop time constant over the corners
    with a time constant of about 26 us. It was still moving when the
    reference stepped, and the bench read a step of -5.8 mV where +10 mV was
    due. Ctune is now 32 pF, which puts the unity gain between 149 and
-   369 kHz, a time constant of about 15 us at K_t of 2 per V and about 14%
-   of overshoot at 5 per V. A tail current that rises with temperature, as
-   the unit OTA's will, narrows the span.
+   369 kHz. With the detector's 0.42 mV per 1% and the 100 kHz ripple pole
+   that gives a time constant of about 15 us at K_t of 2 per V and about 14%
+   of overshoot at 5 per V, by calculation. A tail current that rises with
+   temperature, as the unit OTA's will, narrows the span.
+
+Random offset of the integrator
+   In 20 mismatch samples of the integrator bench at tt the input offset has
+   a sigma of 255 uV, so 0.77 mV at three sigma against the 0.63 mV budget.
+   The pair alone gives 208 uV at 700 um2 a device, and the folding sources,
+   the output mirror and the booster pair add the rest. The budget leaves no
+   room for them at this pair area.
+
+Loop bench with the first unit OTA
+   The loop bench still runs the first circuit's unit OTA, whose gates lock
+   between 0.38 and 0.56 V. Ctune then sits at 0.06 to 0.22 V, below the
+   output's range, and the loop locks on the output stage's reduced gain.
+   With K_t of 13.9 and 19.5 per V at ss_cold and ff_cold, two to four times
+   the new bound, the 2% step overshoots by 31.0% and 29.5% there. The bias
+   still presets in the gates' domain, so Ctune starts one follower Vsg
+   above its lock, and at ss_hot Vtune is still settling when the reference
+   steps, which reads as a step of 4.9 mV where 10 mV is due.
 
 Benches
 -------
