@@ -169,7 +169,12 @@ Random offset of the integrator
    a sigma of 255 uV, so 0.77 mV at three sigma against the 0.63 mV budget.
    The pair alone gives 208 uV at 700 um2 a device, and the folding sources,
    the output mirror and the booster pair add the rest. The budget leaves no
-   room for them at this pair area.
+   room for them at this pair area. Folding sources of twice the length, for
+   less gm against the pair, took 0.1 V from the PMOS cascodes and lowered A0
+   at the upper end at ss_hot from 5417 to 2432. A mirror of 432 um2 and a
+   booster pair of 32 um2 brought the sigma to 234 uV, but the mirror's pole
+   moved down and the loop bench overshot by 17.1% at tt and 31.7% at
+   ff_cold, against 14.4% and 29.5%. Neither change was kept.
 
 Loop bench with the first unit OTA
    The loop bench still runs the first circuit's unit OTA, whose gates lock
