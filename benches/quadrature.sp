@@ -40,8 +40,10 @@ vpreset PRESET 0 0
 xintegrator VDD VSS FILTP FILTN VTUNE_HELD VPRESET HOLD PRESET VBN VBCN VBCP VBP EN integrator
 
 * slave input through 1 kOhm per side at VCM
-vin_p source_p VCM dc 0 ac 0.5
-vin_n source_n VCM dc 0 ac 0.5 180
+* or shifted by input_shift within the 30 mV common-mode window
+.param input_shift = 0
+vin_p source_p VCM dc {input_shift} ac 0.5
+vin_n source_n VCM dc {input_shift} ac 0.5 180
 rin_p source_p INP 1k
 rin_n source_n INN 1k
 
