@@ -64,7 +64,8 @@ xsw2 pref EN m2d VSS sg13_lv_nmos w=0.5u l=4u ng=1
 xsw6 pc EN m6d VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 * nmos cascode bias
-* Vgs of the cascode at its own density plus 0.35 V, so the pair keeps 0.15 V of Vds
+* Vgs of the cascode at its own density plus about 0.39 V, which at 125 C leaves the pair near
+* 0.2 V and the cascode near 0.15 V of the pair's Vgs, all the room between tail and output
 xpc1 VBCN pref VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xpc2 VBCN pc VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 xmc VBCN VBCN bcn VSS sg13_lv_nmos w=4u l=2u ng=1
@@ -105,8 +106,8 @@ xrps replica_sense_source replica_sense VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 xrpsk replica_sense VBCP replica_sense_source VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * common-mode replica and drive levels
-* The input device at its 5 uA stands on 40 kOhm, the 0.2 V that each OTA tail keeps. The two
-* 10 kOhm arms give the drive levels 50 mV either side of VCM, tapped at 40 mV for the replica below.
+* The pair's replica device at the arms' flat 5 uA stands on 41 kOhm. The two 10 kOhm arms give
+* the drive levels 50 mV either side of VCM, tapped at 40 mV for the preset replica below.
 xps1 VDRP pref VDD VDD sg13_lv_pmos w=10u l=4u ng=5
 xps2 VDRP pc VDD VDD sg13_lv_pmos w=10u l=4u ng=5
 xrdp1 VDRP tp VSS rppd w=0.5u l=3.67u b=0
@@ -115,8 +116,8 @@ xrdn2 VCM tn VSS rppd w=0.5u l=14.67u b=0
 xrdn1 tn VDRN VSS rppd w=0.5u l=3.67u b=0
 xmi VDRN VCM scm VSS sg13_lv_nmos w=8u l=2u ng=2
 xrs scm VSS VSS rppd w=0.5u l=79u b=0
-* One load finger adds the tails' temperature law to the 0.2 V under the replica, so the pair
-* sources stay near 0.26 V where a flat level let them fall to 0.16 V at ff_hot.
+* One load finger adds the tails' temperature law to the drop under the replica, so the pair
+* sources stay near 0.24 V at 125 C, where a flat level let them fall to 0.16 V at ff_hot.
 xmv scm VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 
 * transconductance replica for the preset

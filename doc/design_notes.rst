@@ -77,7 +77,9 @@ Pair headroom at 125 C
    (quadrature bench, edge 0.45 and 0.61 MHz). The cascode bias now stands
    0.45 V above VSS plus the cascode's Vgs, and the pair sources sit near
    0.24 V at 125 C. With them at 0.29 V the cmfb bench gave Gm Rout of 31
-   and 67 at ss_hot, and at 0.24 V it gives 64 and 83.
+   and 67 at ss_hot, and at 0.24 V it gives 64 and 83. With the input
+   common mode 30 mV low the hd3 bench gives 0.19 V on the pair sources at
+   the negative peak at ss_hot, 20 mV short of the plan's 0.21 V.
 
 Output common mode of the units
    With the fixed loads copied from one load finger over one tail finger,
@@ -95,6 +97,28 @@ Length of the PMOS cascodes
    Cascodes of 2 um length, meant to cut the replica's DIBL error, left the
    ss_hot cascode 0.15 V of Vsd and moved the output common mode to 9 mV
    below VCM. They stay at 1 um.
+
+Gm Rout at the hot corners
+   The output sits at the input's common mode, so the pair and its cascode
+   share the pair's Vgs, about 0.32 V at ff_hot. With cascodes of W/L 10
+   the ff_hot slave edge was 0.900 MHz (quadrature bench) with a DC gain of
+   -0.73 dB. Cascodes of W/L 30 and a cascode bias 0.09 V lower raised it to
+   0.953 MHz, but the cmfb bench still gives Gm Rout of 44 and 56 at ff_hot
+   and 80 and 142 at ss_hot against the 200 that the plan asks for.
+
+Gm against input common mode
+   The cmfb bench gives -0.08 to -0.49% per mV at the top of the window and
+   -0.69 to -1.78% per mV at its bottom, 0.55 V, which lies below the lock of
+   every corner, with the triode device near threshold. The plan's bound of
+   0.65% per mV holds only at the top of the window.
+
+Random common-mode offset
+   In the 30 mismatch samples at ss_cold and ss_hot the worst node's common
+   mode sits 1.0 to 13.5 mV from VCM (quadrature bench, cm_offset_mv), while
+   the nominal runs stay under 2.6 mV. The CMFB loop gain at ss_hot is only
+   about 41 dB, so the random part of the load, tail and sense currents
+   shows as common-mode offset. The edge still holds within 0.98 to 1.04 MHz
+   in every sample.
 
 Bias
 ----
@@ -133,6 +157,14 @@ Preset through the follower copy
    node down to VPRESET. The target current scales with 1/R of the rppd
    corner while the lock scales with the cap_cmim corner, so the slow and
    fast corners land on opposite sides of the lock.
+
+Operating point at ss_cold
+   With the tails' law on VBN, the integrator's VBN-biased devices carry
+   about 0.4 uA per finger at ss_cold instead of 1 uA. The quadrature and
+   hd3 benches at ss_cold then reach their operating point only through
+   ngspice's transient fallback, and each run takes about four times as long.
+   The same deck without the integrator converges directly, so the fault
+   lies with the integrator's bias, not with the OTA or the bias cell.
 
 Tuning loop
 -----------
