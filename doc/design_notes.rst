@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry records a failure met while the first circuit was designed, with
-its cause and its fix. The figures come from the schematic, in the design
-runs of each block at the corner named, which are not kept. The figures of
-the finished circuit are those of the README.
+Each entry records a failure met while the circuit was designed, with its
+cause and its fix, or the fix still planned where the failure is open. The
+figures come from the schematic, in the design runs of each block or of the
+whole macro at the corner named, which are not kept. The figures of the
+circuit as it stands are those of the README.
 
 Unit OTA
 --------
@@ -165,6 +166,20 @@ Operating point at ss_cold
    ngspice's transient fallback, and each run takes about four times as long.
    The same deck without the integrator converges directly, so the fault
    lies with the integrator's bias, not with the OTA or the bias cell.
+
+Settling of the cascode lines on wake
+   A wake bench run at tt and 125 C, with the sleep shortened to 10 us and
+   the bias lines saved, put READY 6.5 us after EN on an output still at
+   zero. VBCN rose from 0.08 V to its final 0.57 V only 4 us after the
+   enable, because its branch charges the gates of the 24 pair cascodes,
+   about 29 pF, from a current near 1 uA. VBCP follows VBCN, and while it
+   was still near VDD the load replica's cascode was off, so VBP fell to
+   0.01 V, every load ran fully on and VCM rose to 1.13 V before it settled
+   6 us after the enable. The slave's response at the highest Vtune of that
+   window is 1.26 MHz. The cold path is not affected, since its clamp is
+   released 120 us after the enable. The planned fix is a low-impedance
+   drive of VBCN, or smaller pair cascodes, so that the bias lines settle
+   within the 3 us between bias_en and READY on a wake.
 
 Tuning loop
 -----------
