@@ -84,7 +84,9 @@ xintegrator_copy VDD_COPY VSS FILTP_COPY FILTN_COPY VTUNE_HELD_COPY VPRESET_COPY
 .control
 set num_threads=1
 save v(VDD) v(EN) v(READY) v(xmegaf.preset) v(xmegaf.vtune) i(vvdd)
-tran 10n 165u 0 20n uic
+* With a largest step of 20 ns the ff_cold run stopped at 67.5 us with a
+* time step too small, on a REF edge. A 10 ns step runs through.
+tran 10n 165u 0 10n uic
 
 * cold start and supply
 meas tran supply_level find v(VDD) at=10u
