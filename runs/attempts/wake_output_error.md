@@ -1,0 +1,7 @@
+# wake_output_error
+
+The project row holds the output error at READY after a wake under 1 mV, with a 50 mV differential DC input, at tt, ss_hot and ff_hot at 125 C. Figures are from the schematic, wake bench.
+
+| Attempt | Circuit | Run | Worst figure | Cause |
+|---|---|---|---|---|
+| 1 | clamp released at cycle 4 of a wake, READY at cycle 7 | whole sign-off run of this circuit before CI | 48.4 mV at ss_hot (48.2 at tt, 47.7 at ff_hot) | the output is still at zero at READY, because the bias lines settle about 6 us after bias_en (see wake_edge.md) |
