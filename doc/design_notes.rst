@@ -389,6 +389,12 @@ Loop bench stimulus
    which kicked Vtune the wrong way, and is now made where both drives are
    high.
 
+Time step of the lock bench
+   The lock bench at ff_cold stopped at 67.5 us with a time step too small,
+   on a REF edge, with a largest step of 20 ns. The same run with Gear of
+   second order stopped at the same point, and the run with a largest step
+   of 10 ns ran through. The lock bench now uses 10 ns.
+
 Measurement slips caught by the measurement tests
    The hd3 window held one repeated sample at its end, which let the
    fundamental leak into the third harmonic by up to 1.5 dB. The loop bench
