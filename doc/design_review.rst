@@ -138,7 +138,9 @@ Second review
      - medium
      - The sleep count is halved for every 10 cycles run with the hold switch
        closed.
-     - Sequencer bench with repeated sleeps, not built yet.
+     - The Icarus timing test of tests/test_sequencer.py, with two 100 us
+       sleeps and a 45 us wake between them. The self-checking bench around
+       a reference model is not built yet.
 
 Review of the first circuit
 ---------------------------
