@@ -167,7 +167,7 @@ the bias, the integrator, the REF detector and the sequencer.
        that rises with temperature, a follower between Ctune and the triode
        gates, and VCM from a replica of the unit's output branch.
      - lock prints ``kt_per_v`` at every corner. Row mismatch_edge at ss_cold
-       and ss_hot, and ``make mc`` with 200 samples.
+       and ss_hot. ``make mc`` with 200 samples is built and not yet run.
    * - C1
      - With the bias off, Vpreset and the parked integrator output fall to
        0 V and the off switches leak about 12 nA from Vtune at 125 C.
