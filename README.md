@@ -44,60 +44,68 @@ bisecting Vtune to that null, computed from the master's response at 1, 3,
 
 ## Results
 
-All figures below come from the schematic (transistors, no extracted
-layout), in the first-circuit sign-off run, `signoff run signoff/megaf.toml`,
-whose row table is kept in `runs/first_circuit/table.md`. No figure comes
-from the model yet, and no block is drawn yet.
+Every figure below comes from the schematic (transistors, no extracted
+layout). No figure comes from the model yet, and no block is drawn yet. The
+runs are the whole `signoff run signoff/megaf.toml` made on this circuit
+before its CI run, whose row table is kept in
+`runs/follower_circuit/table.md`, and, for the lock bench, one
+`signoff sim signoff/megaf.toml lock --corner C` at each corner with the
+bench's 10 ns largest step (the whole run used 20 ns and stopped at ff_cold).
+The margin is the distance from the worst figure to its limit.
 
-| Row | Limit | Worst figure | At | Bench | Status |
-|---|---|---|---|---|---|
-| edge_tt | 0.94 to 1.06 MHz | 0.997 MHz | tt | lock | met |
-| edge | 0.94 to 1.06 MHz | 0.956 MHz | ff_cold | lock | met |
-| ripple | at most 1.0 dB | 0.66 dB | tt | lock | met |
-| attenuation | at least 38 dB | 44.7 dB | ss_hot | lock | met |
-| cold_start | at most 150 us | 128.5 us | every corner | lock | met |
-| supply | at most 260 uA | 194.6 uA | tt | lock | met |
-| hd3 | at most -40 dBc | -40.7 dBc | ff_cold | hd3 | met |
-| noise (stretch) | at most 150 uV | 201.6 uV | ff_hot | quadrature | missed |
-| wake_edge | 0.94 to 1.06 MHz | 0.823 MHz | ff_hot, 125 C | wake | missed |
-| wake_ready | at most 10 us | 6.5 us | every corner | wake | met |
-| sleep_current (stretch) | at most 1 uA | 1.44 uA | ff_hot, 125 C | wake | missed |
-| mismatch_edge | 0.94 to 1.06 MHz | 0.881 MHz, one sample without an operating point | ss_cold | quadrature | missed |
-| model_edge, model_yield | | | | model | not built |
-| cmfb_stability | at least 45 deg | 66.8 deg | ff_cold | cmfb | met |
-| loop_stability | at most 20% | 17.3% | ff_cold | loop | met |
-| bias_startup | at most 3 us | 0.26 us | ss_hot | bias | met |
-| sequencer_bench, flow rows | | | | sequencer, flow | not built |
-| refstop_ready_low (project) | at most 3 us | 2.0 us | tt | refstop | met |
-| refstop_cold_path (project) | 120 to 150 us | 130.0 us | tt | refstop | met |
-| refstop_edge (project) | 0.94 to 1.06 MHz | 0.997 MHz | tt | refstop | met |
+| Row | Limit | Worst figure | At | Margin | Bench | Status |
+|---|---|---|---|---|---|---|
+| edge_tt | 0.94 to 1.06 MHz | 0.990 MHz | tt | 5.0% | lock | met |
+| edge | 0.94 to 1.06 MHz | 0.952 MHz | ff_hot | 1.2% | lock | met |
+| ripple | at most 1.0 dB | 0.79 dB | ss_cold | 0.21 dB | lock | met |
+| attenuation | at least 38 dB | 44.4 dB | ss_cold | 6.4 dB | lock | met |
+| cold_start | at most 150 us | 128.5 us | every corner | 21.5 us | lock | met |
+| supply | at most 260 uA | 247.3 uA | tt | 12.7 uA | lock | met |
+| hd3 | at most -40 dBc | -40.9 dBc | ss_cold | 0.9 dB | hd3 | met |
+| noise (stretch) | at most 150 uV | 249 uV | ff_hot | | quadrature | missed |
+| wake_edge | 0.94 to 1.06 MHz | 1.371 MHz | ff_hot, 125 C | | wake | missed |
+| wake_ready | at most 10 us | 6.5 us | every corner | 3.5 us | wake | met |
+| sleep_current (stretch) | at most 1 uA | 1.47 uA | ff_hot, 125 C | | wake | missed |
+| mismatch_edge | 0.94 to 1.06 MHz | 1.042 MHz (ss_cold sigma 1.15%, ss_hot 0.80%) | ss_cold | 1.7% | quadrature | met |
+| model_edge, model_yield | | | | | model | not built |
+| cmfb_stability | at least 45 deg | 57.6 deg | ff_cold | 12.6 deg | cmfb | met |
+| loop_stability | at most 20% | 16.5% | ff_cold | 3.5% | loop | met |
+| bias_startup | at most 3 us | 0.28 us | ss_hot | 2.7 us | bias | met |
+| sequencer_bench, flow rows | | | | | sequencer, flow | not built |
+| refstop_ready_low (project) | at most 3 us | 2.2 us | tt | 0.8 us | refstop | met |
+| refstop_cold_path (project) | 120 to 150 us | 130.0 us | tt | 10 us | refstop | met |
+| refstop_edge (project) | 0.94 to 1.06 MHz | 0.991 MHz | tt | 5.1% | refstop | met |
+| residual_error (project) | within 0.5% | +2.17% | ss_cold | | lock | missed |
+| preset_error (project) | within 30 mV | -208 mV | ss_hot | | lock | missed |
+| wake_output_error (project) | at most 1 mV | 48.4 mV | ss_hot, 125 C | | wake | missed |
+| refgap_ready (project) | at least 0.6 V | 1.20 V | tt | 0.6 V | refgap | met |
+| refgap_edge (project) | 0.94 to 1.06 MHz | 0.985 MHz | tt | 4.5% | refgap | met |
+| refgap_sleep (project) | at most 1 uA | 0.13 uA | tt | 0.87 uA | refgap | met |
+| cm_hd3 (project) | at most -40 dBc | -39.4 dBc | ss_cold, input 30 mV low | | hd3 | missed |
+| cm_edge (project) | 0.94 to 1.06 MHz | 0.948 MHz | ff_hot, input 30 mV low | 0.9% | quadrature | met |
+| cm_ripple (project) | at most 1.0 dB | 0.77 dB | ss_cold, input 30 mV low | 0.23 dB | quadrature | met |
 
-The locked Vtune at each corner, from the same run's lock bench, is given
-with its distance to the top of the window (VDD - 0.1 V) and to 0.72 V, the
-highest output at which the loop integrator's A0 stays above 2000 at ss_hot.
-The cmfb bench takes 0.40 V as the bottom of the window. The ff_hot corner
-locks 24 mV below it, where the loop still locks and the edge holds, so that
-bottom is set too high and is not yet derived from the triode threshold.
+The locked Vtune (the triode gate line) and the tuning slope at each corner
+come from the same lock runs.
 
-| Corner | Vtune at lock | Below VDD - 0.1 V | Below 0.72 V | K_t |
+| Corner | Vtune at lock | Below VDD - 0.2 V | K_t | Settled after EN |
 |---|---|---|---|---|
-| tt | 0.452 V | 0.648 V | 0.268 V | 9.9 per V |
-| ss_cold | 0.540 V | 0.440 V | 0.180 V | 13.9 per V |
-| ss_hot | 0.545 V | 0.435 V | 0.175 V | 1.9 per V |
-| ff_cold | 0.424 V | 0.796 V | 0.296 V | 19.5 per V |
-| ff_hot | 0.376 V | 0.844 V | 0.344 V | 4.8 per V |
+| tt | 0.676 V | 0.324 V | 3.9 per V | 30.5 us |
+| ss_cold | 0.803 V | 0.077 V | 2.6 per V | 52.7 us |
+| ss_hot | 0.874 V | 0.006 V | 1.5 per V | 58.0 us |
+| ff_cold | 0.586 V | 0.534 V | 7.4 per V | 24.5 us |
+| ff_hot | 0.637 V | 0.483 V | 2.5 per V | 22.0 us |
 
-Each master section's response at the reference, from the quadrature bench
-at quadrature, lies between -3.2 and -3.8 dB and between -43.6 and -45.1
-degrees at every corner, so the two sections together sit near -89 degrees,
-as the square-wave detector's null requires. The unit OTA's Gm Rout, from the
-cmfb bench at 0.40 V and at VDD - 0.1 V, is 333 and 393 at tt but only 65 at
-ff_hot and 119 at ss_hot, below the 200 that the design review asks for.
-At ss_cold the hd3 bench reads VCM at 0.649 V and the lowest tail Vds at the
-signal peaks at 0.181 V.
+In sleep Ctune droops by less than 0.15 mV over 100 us at 125 C at every
+wake corner (wake bench), against 29 mV in the first circuit. The wake rows
+are missed for another reason, the settling of the bias lines on wake, which
+doc/design_notes.rst describes. The crossings of `make corners` are recorded
+in runs/corners/, where the quadrature edge at ff, 1.08 V and 125 C falls to
+0.922 MHz.
 
 Rows not met and parts not built are listed with their reasons in
-`signoff/pending`.
+`signoff/pending`, and the attempts at the rows not met are in
+runs/attempts/.
 
 ## Ports
 

@@ -4,4 +4,4 @@ The project row holds Vtune at the end of the preset within 30 mV of Vtune at lo
 
 | Attempt | Circuit | Run | Figures | Cause |
 |---|---|---|---|---|
-| 1 | transconductance replica servo driving a copy of the gate follower | whole sign-off run of this circuit before CI | -209 mV at ss_hot, -69 at ss_cold, -49 at tt, +26 at ff_hot | the replica's Gm target scales with 1/R of the rppd corner, while the lock follows the cap_cmim corner, so the slow and fast corners land on opposite sides of the lock |
+| 1 | transconductance replica servo driving a copy of the gate follower | lock runs of this circuit at every corner with the 10 ns step, before CI | -208 mV at ss_hot, -68 at ss_cold, -49 at tt, +27 at ff_hot, -5 at ff_cold | the replica's Gm target scales with 1/R of the rppd corner, while the lock follows the cap_cmim corner, so the slow and fast corners land on opposite sides of the lock |

@@ -5,4 +5,4 @@ The project row holds the locked edge within 0.5% of the edge with a copy of the
 | Attempt | Circuit | Run | Figures | Cause |
 |---|---|---|---|---|
 | 0 | first circuit | a rerun of the first circuit's lock bench at tt with the copy run of this row | -1.37% at tt | the triode near threshold, read fast by the large-signal master |
-| 1 | triode in moderate inversion, integrator behind a follower | whole sign-off run of this circuit before CI | +2.37% at ss_cold, -0.84% at tt, 0.00% at ss_hot, +0.16% at ff_hot | the loop's lock and the AC null still differ by about 2 to 9 mV of Vtune at the cold and typical corners; the integrator's offset (under 0.1 mV) does not explain it, so the large-signal master and the detector's switches are the next suspects |
+| 1 | triode in moderate inversion, integrator behind a follower | lock runs of this circuit at every corner with the 10 ns step, before CI | +2.17% at ss_cold, -1.64% at ff_cold, -1.03% at tt, -0.19% at ss_hot, -0.03% at ff_hot | the loop's lock and the AC null still differ by about 2 to 9 mV of Vtune at the cold and typical corners; the integrator's offset (under 0.1 mV) does not explain it, so the large-signal master and the detector's switches are the next suspects |
