@@ -66,7 +66,7 @@ The margin is the distance from the worst figure to its limit.
 | wake_edge | 0.94 to 1.06 MHz | 1.371 MHz | ff_hot, 125 C | | wake | missed |
 | wake_ready | at most 10 us | 6.5 us | every corner | 3.5 us | wake | met |
 | sleep_current (stretch) | at most 1 uA | 1.47 uA | ff_hot, 125 C | | wake | missed |
-| mismatch_edge | 0.94 to 1.06 MHz | 1.042 MHz (ss_cold sigma 1.15%, ss_hot 0.80%) | ss_cold | 1.7% | quadrature | met |
+| mismatch_edge | 0.94 to 1.06 MHz | 1.042 MHz (ss_cold sigma 1.15%, ss_hot 0.80%) | ss_cold | 1.8% | quadrature | met |
 | model_edge, model_yield | | | | | model | not built |
 | cmfb_stability | at least 45 deg | 57.6 deg | ff_cold | 12.6 deg | cmfb | met |
 | loop_stability | at most 20% | 16.5% | ff_cold | 3.5% | loop | met |
