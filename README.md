@@ -105,7 +105,8 @@ in runs/corners/, where the quadrature edge at ff, 1.08 V and 125 C falls to
 
 Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in
-runs/attempts/.
+runs/attempts/. The whole of `.ci/run` took 49 minutes on 8 cores
+(runs/ci.md).
 
 ## Ports
 
