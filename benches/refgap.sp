@@ -78,12 +78,9 @@ tran 10n 250u 0 20n uic
 * vtune window around the missing pulse
 * READY must stay high, and the copy takes the edge at both ends of the
 * Vtune that the gap leaves, from the last edge before it to 25 us later.
-meas tran supply_level find v(VDD) at=10u
-let half = supply_level / 2
 meas tran ready_gap_min min v(READY) from=150u to=175u
 meas tran vtune_gap_low min v(xmegaf.vtune) from=150u to=175u
 meas tran vtune_gap_high max v(xmegaf.vtune) from=150u to=175u
-meas tran vtune_before avg v(xmegaf.vtune) from=140u to=150u
 let ready_gap_min_v = ready_gap_min
 let vtune_gap_mv = (vtune_gap_high - vtune_gap_low) * 1e3
 echo "ready_gap_min_v = $&ready_gap_min_v"

@@ -455,3 +455,22 @@ def test_wake_needs_its_outputs_and_ctune():
     for name in ("droop_mv", "output_error_mv"):
         with pytest.raises(MeasurementError):
             figures[name]
+
+
+# refgap
+
+@pytest.mark.parametrize("ready_dip", [1.2, 0.3], ids=["ready_held", "ready_dipped"])
+def test_refgap_window_and_sleep(ready_dip):
+    figures = run(["refgap_cycle.sp"], whole_control("refgap.sp"), {"ready_dip": ready_dip})
+    assert figures["ready_gap_min_v"] == pytest.approx(ready_dip, abs=1e-3)
+    assert figures["vtune_gap_low_v"] == pytest.approx(0.497, abs=1e-4)
+    assert figures["vtune_gap_high_v"] == pytest.approx(0.504, abs=1e-4)
+    assert figures["vtune_gap_mv"] == pytest.approx(7, abs=0.1)
+    assert figures["bias_en_stopped_v"] == pytest.approx(0, abs=1e-3)
+    assert figures["sleep_ua"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_refgap_needs_the_macro():
+    # Without the macro's nodes the run saves nothing and ngspice fails.
+    with pytest.raises(MeasurementError):
+        run(["source_only.sp"], whole_control("refgap.sp"))["vtune_gap_low_v"]
