@@ -12,6 +12,13 @@ xen_driver EN en_drive VDD VSS sg13g2_inv_1
 * bias
 xbias VDD VSS EN VBN VBCN VBCP VBP VCM VDRP VDRN VPRESET bias
 
+* bias of the differential tests
+* The units under differential drive swing their outputs by Gm Rout in the
+* AC run. Through the small P and N differences of an extracted unit's
+* coupling into its bias lines, a shared bias would carry part of that swing
+* into the common-mode loops and spoil their gain and phase.
+xbias_diff VDD VSS EN VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF VCM_DIFF VDRP_DIFF VDRN_DIFF VPRESET_DIFF bias
+
 * window ends
 * The quadrature locks of the five corners span 0.59 V (ff_cold) to 0.88 V
 * (ss_hot), and the window is taken about 40 mV wider at each end.
@@ -51,51 +58,51 @@ xhigh_heavy_load_n high_heavy_n VSS cap_cmim w=25.77u l=25.77u
 
 * differential gain at the window ends
 * With the outputs open, loaded by the next unit's input, the DC gain is Gm Rout.
-vgain_p gain_source_p VCM dc 0 ac 0.5
-vgain_n gain_source_n VCM dc 0 ac 0.5 180
+vgain_p gain_source_p VCM_DIFF dc 0 ac 0.5
+vgain_n gain_source_n VCM_DIFF dc 0 ac 0.5 180
 rgain_p gain_source_p gain_in_p 1k
 rgain_n gain_source_n gain_in_n 1k
-xgain_low VDD VSS gain_in_p gain_in_n gain_low_p gain_low_n gain_low_p gain_low_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
-xgain_low_next VDD VSS gain_low_p gain_low_n next_c_p next_c_n next_c_p next_c_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
-xgain_high VDD VSS gain_in_p gain_in_n gain_high_p gain_high_n gain_high_p gain_high_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
-xgain_high_next VDD VSS gain_high_p gain_high_n next_d_p next_d_n next_d_p next_d_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
+xgain_low VDD VSS gain_in_p gain_in_n gain_low_p gain_low_n gain_low_p gain_low_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+xgain_low_next VDD VSS gain_low_p gain_low_n next_c_p next_c_n next_c_p next_c_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+xgain_high VDD VSS gain_in_p gain_in_n gain_high_p gain_high_n gain_high_p gain_high_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+xgain_high_next VDD VSS gain_high_p gain_high_n next_d_p next_d_n next_d_p next_d_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
 
 * transconductance against input common mode
 * Units with their outputs held at VCM by fixtures, so each hold source
 * carries the short-circuit output current. Their inputs sit 5 mV below, at
 * and 5 mV above VCM, at both window ends.
-vcm_minus cm_minus VCM dc -5m
-vcm_plus cm_plus VCM dc 5m
-xgm_low_minus VDD VSS gm_low_minus_ip gm_low_minus_in gm_low_minus_p gm_low_minus_n gm_low_minus_p gm_low_minus_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
+vcm_minus cm_minus VCM_DIFF dc -5m
+vcm_plus cm_plus VCM_DIFF dc 5m
+xgm_low_minus VDD VSS gm_low_minus_ip gm_low_minus_in gm_low_minus_p gm_low_minus_n gm_low_minus_p gm_low_minus_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
 vdrive_low_minus_p gm_low_minus_ip cm_minus dc 0 ac 0.5
 vdrive_low_minus_n gm_low_minus_in cm_minus dc 0 ac 0.5 180
-vhold_low_minus_p gm_low_minus_p VCM dc 0
-vhold_low_minus_n gm_low_minus_n VCM dc 0
-xgm_low_middle VDD VSS gm_low_middle_ip gm_low_middle_in gm_low_middle_p gm_low_middle_n gm_low_middle_p gm_low_middle_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
-vdrive_low_middle_p gm_low_middle_ip VCM dc 0 ac 0.5
-vdrive_low_middle_n gm_low_middle_in VCM dc 0 ac 0.5 180
-vhold_low_middle_p gm_low_middle_p VCM dc 0
-vhold_low_middle_n gm_low_middle_n VCM dc 0
-xgm_low_plus VDD VSS gm_low_plus_ip gm_low_plus_in gm_low_plus_p gm_low_plus_n gm_low_plus_p gm_low_plus_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
+vhold_low_minus_p gm_low_minus_p VCM_DIFF dc 0
+vhold_low_minus_n gm_low_minus_n VCM_DIFF dc 0
+xgm_low_middle VDD VSS gm_low_middle_ip gm_low_middle_in gm_low_middle_p gm_low_middle_n gm_low_middle_p gm_low_middle_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+vdrive_low_middle_p gm_low_middle_ip VCM_DIFF dc 0 ac 0.5
+vdrive_low_middle_n gm_low_middle_in VCM_DIFF dc 0 ac 0.5 180
+vhold_low_middle_p gm_low_middle_p VCM_DIFF dc 0
+vhold_low_middle_n gm_low_middle_n VCM_DIFF dc 0
+xgm_low_plus VDD VSS gm_low_plus_ip gm_low_plus_in gm_low_plus_p gm_low_plus_n gm_low_plus_p gm_low_plus_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
 vdrive_low_plus_p gm_low_plus_ip cm_plus dc 0 ac 0.5
 vdrive_low_plus_n gm_low_plus_in cm_plus dc 0 ac 0.5 180
-vhold_low_plus_p gm_low_plus_p VCM dc 0
-vhold_low_plus_n gm_low_plus_n VCM dc 0
-xgm_high_minus VDD VSS gm_high_minus_ip gm_high_minus_in gm_high_minus_p gm_high_minus_n gm_high_minus_p gm_high_minus_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
+vhold_low_plus_p gm_low_plus_p VCM_DIFF dc 0
+vhold_low_plus_n gm_low_plus_n VCM_DIFF dc 0
+xgm_high_minus VDD VSS gm_high_minus_ip gm_high_minus_in gm_high_minus_p gm_high_minus_n gm_high_minus_p gm_high_minus_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
 vdrive_high_minus_p gm_high_minus_ip cm_minus dc 0 ac 0.5
 vdrive_high_minus_n gm_high_minus_in cm_minus dc 0 ac 0.5 180
-vhold_high_minus_p gm_high_minus_p VCM dc 0
-vhold_high_minus_n gm_high_minus_n VCM dc 0
-xgm_high_middle VDD VSS gm_high_middle_ip gm_high_middle_in gm_high_middle_p gm_high_middle_n gm_high_middle_p gm_high_middle_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
-vdrive_high_middle_p gm_high_middle_ip VCM dc 0 ac 0.5
-vdrive_high_middle_n gm_high_middle_in VCM dc 0 ac 0.5 180
-vhold_high_middle_p gm_high_middle_p VCM dc 0
-vhold_high_middle_n gm_high_middle_n VCM dc 0
-xgm_high_plus VDD VSS gm_high_plus_ip gm_high_plus_in gm_high_plus_p gm_high_plus_n gm_high_plus_p gm_high_plus_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
+vhold_high_minus_p gm_high_minus_p VCM_DIFF dc 0
+vhold_high_minus_n gm_high_minus_n VCM_DIFF dc 0
+xgm_high_middle VDD VSS gm_high_middle_ip gm_high_middle_in gm_high_middle_p gm_high_middle_n gm_high_middle_p gm_high_middle_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+vdrive_high_middle_p gm_high_middle_ip VCM_DIFF dc 0 ac 0.5
+vdrive_high_middle_n gm_high_middle_in VCM_DIFF dc 0 ac 0.5 180
+vhold_high_middle_p gm_high_middle_p VCM_DIFF dc 0
+vhold_high_middle_n gm_high_middle_n VCM_DIFF dc 0
+xgm_high_plus VDD VSS gm_high_plus_ip gm_high_plus_in gm_high_plus_p gm_high_plus_n gm_high_plus_p gm_high_plus_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
 vdrive_high_plus_p gm_high_plus_ip cm_plus dc 0 ac 0.5
 vdrive_high_plus_n gm_high_plus_in cm_plus dc 0 ac 0.5 180
-vhold_high_plus_p gm_high_plus_p VCM dc 0
-vhold_high_plus_n gm_high_plus_n VCM dc 0
+vhold_high_plus_p gm_high_plus_p VCM_DIFF dc 0
+vhold_high_plus_n gm_high_plus_n VCM_DIFF dc 0
 
 .control
 set num_threads=1
