@@ -371,6 +371,36 @@ Unknown outputs in the timing test
    hold output had lost its reset and stayed unknown while reset was held.
    It now also checks after every REF edge.
 
+Unit OTA layout
+---------------
+
+Metal2 area at the tie contacts
+   The substrate and N-well ties reach their spines through a stacked Via1
+   and Via2. A Metal2 pad of 0.3 um square there has 0.09 um2, under the
+   0.144 um2 of rule M2.d, and DRC flagged all eight. The pads are now
+   0.6 um long.
+
+Coupling into the bias lines
+   In the first layout each channel ran its nets' tracks side by side. The
+   SENSEP track of the sense row lay between the VBN and VCM tracks, and the
+   extraction gave 3.8 fF from SENSEP to VBN and 4.1 fF to VCM, against 0.26
+   and 0.02 fF from SENSEN. The cmfb bench then read a common-mode crossover
+   of 4 kHz and 33 degrees of margin at the typical corner, where the
+   schematic gave 62 degrees (see Benches, Shared bias in the cmfb bench).
+   Every channel now has a VSS or VDD track between any two others, VBN runs
+   outside the VSS spine, and the two nets of each matched pair have tracks
+   of equal length. The couplings from the sense and input nets into the
+   bias lines fell to 0.1 fF or less, and the larger ones that remain, such
+   as the cascode gate VBCN to its own drain and source, agree between the
+   sides within 0.05 fF.
+
+Wiring capacitance of the shielded channels
+   With shield tracks at a track pitch of 0.62 um the outputs carried 46 fF
+   of wiring each, against the 30 fF that the schematics estimate, and the
+   cell 830 fF in all. At a pitch of 0.8 um the outputs carry 36 fF and the
+   cell 614 fF, and OUTP and OUTN agree within 2%. The cell grew from 118 to
+   133 um in height.
+
 Benches
 -------
 
@@ -403,3 +433,17 @@ Measurement slips caught by the measurement tests
    an overshoot of 0. The lock and wake benches saved only the transient's
    nodes, so the AC runs on the slave copy printed nothing. Each was fixed in
    the bench, and tests/test_measurements.py now covers it.
+
+Shared bias in the cmfb bench
+   The cmfb bench ran its common-mode loops, its open-loop gain units and
+   its transconductance units in one AC run on one bias. The gain units
+   swing their outputs by Gm Rout, 390 to 550 at the typical corner, and in
+   an extracted unit a difference of a fraction of a femtofarad between the
+   P and N nets' coupling into VBN and VCM carries part of that swing into
+   every common-mode loop. With the first shielded layout the loop gain
+   still fell to 11 dB near 30 kHz and rose again, and the unwrapped phase
+   put the margin at 423 degrees. With the differential drives at zero the
+   same netlist gave a clean loop. The differential tests now run on a bias
+   of their own. The schematic's margin at the typical corner moved from
+   62.1 to 65.7 degrees, since the common-mode units' bias now serves six
+   units instead of sixteen.
