@@ -397,9 +397,11 @@ Coupling into the bias lines
 Wiring capacitance of the shielded channels
    With shield tracks at a track pitch of 0.62 um the outputs carried 46 fF
    of wiring each, against the 30 fF that the schematics estimate, and the
-   cell 830 fF in all. At a pitch of 0.8 um the outputs carry 36 fF and the
-   cell 614 fF, and OUTP and OUTN agree within 2%. The cell grew from 118 to
-   133 um in height.
+   cell 830 fF in all. At a pitch of 0.8 um the outputs carry 36 and 37 fF
+   and the cell 612 fF, and the cell grew from 118 to 133 um in height. The
+   two nets of each matched pair also take neighbouring tracks, and their
+   wiring then agrees within 3% on the outputs and within 10% on the load
+   nodes cp and cn.
 
 Benches
 -------

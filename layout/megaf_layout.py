@@ -100,12 +100,18 @@ def size(value):
 
 class Channel:
     """Horizontal Metal2 tracks, one for each net, fed by Metal1 stubs.
+    The two nets of a matched pair take neighbouring tracks.
 
     With a shield net, a track of that net runs between every two others,
     so that no two nets' tracks lie side by side."""
 
     def __init__(self, nets, base, shield=None):
-        order = list(dict.fromkeys(nets))
+        order = []
+        for net in dict.fromkeys(nets):
+            partners = [second if net == first else first for first, second in PAIRS if net in (first, second)]
+            for track in [net] + [partner for partner in partners if partner in nets]:
+                if track not in order:
+                    order.append(track)
         if shield:
             order = [shield] + [track for net in order if net != shield for track in (net, shield)]
         self.shield = shield
