@@ -18,7 +18,10 @@ all: seq
 typ: seq
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
-test: unit seq
+# The drawn leaves' own configurations run first, and the macro's last, since
+# CI reads the verdict from the last line.
+test: unit seq layout
+	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run $(CONFIG)
 
 unit:

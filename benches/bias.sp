@@ -100,7 +100,7 @@ vint_out_r int_out_r 0 0.55
 .control
 set num_threads=1
 save v(VDDD) v(EN_E) v(VDDR) i(vbias_e) v(xbias_e.sr) v(xbias_r.sr)
-+ v(VBN_E) v(VBCN_E) v(VBCP_E) v(VBP_E) v(VCM_E) v(VDRP_E) v(VDRN_E) v(VPRESET_E)
++ v(VBN_E) v(VBCN_E) v(xbias_e.vbcn_reference) v(VBCP_E) v(VBP_E) v(VCM_E) v(VDRP_E) v(VDRN_E) v(VPRESET_E)
 + v(VBN_R) v(VCM_R) v(VPRESET_R) @n.xor1.xmt1.nsg13_lv_nmos[ids]
 + @n.xoe1.xmt1.nsg13_lv_nmos[ids] @n.xoe1.xmt2.nsg13_lv_nmos[ids] v(pe1) v(ne1) @n.xoe2.xmt1.nsg13_lv_nmos[ids] @n.xoe2.xmt2.nsg13_lv_nmos[ids] v(pe2) v(ne2) @n.xoe3.xmt1.nsg13_lv_nmos[ids] @n.xoe3.xmt2.nsg13_lv_nmos[ids] v(pe3) v(ne3) @n.xoe4.xmt1.nsg13_lv_nmos[ids] @n.xoe4.xmt2.nsg13_lv_nmos[ids] v(pe4) v(ne4) @n.xoe5.xmt1.nsg13_lv_nmos[ids] @n.xoe5.xmt2.nsg13_lv_nmos[ids] v(pe5) v(ne5) @n.xoe6.xmt1.nsg13_lv_nmos[ids] @n.xoe6.xmt2.nsg13_lv_nmos[ids] v(pe6) v(ne6) @n.xoe7.xmt1.nsg13_lv_nmos[ids] @n.xoe7.xmt2.nsg13_lv_nmos[ids] v(pe7) v(ne7) @n.xoe8.xmt1.nsg13_lv_nmos[ids] @n.xoe8.xmt2.nsg13_lv_nmos[ids] v(pe8) v(ne8) @n.xoe9.xmt1.nsg13_lv_nmos[ids] @n.xoe9.xmt2.nsg13_lv_nmos[ids] v(pe9) v(ne9) @n.xoe10.xmt1.nsg13_lv_nmos[ids] @n.xoe10.xmt2.nsg13_lv_nmos[ids] v(pe10) v(ne10) @n.xoe11.xmt1.nsg13_lv_nmos[ids] @n.xoe11.xmt2.nsg13_lv_nmos[ids] v(pe11) v(ne11) @n.xoe12.xmt1.nsg13_lv_nmos[ids] @n.xoe12.xmt2.nsg13_lv_nmos[ids] v(pe12) v(ne12)
 tran 10n 115u 0 100n
@@ -177,6 +177,33 @@ meas tran vbcp_v avg v(VBCP_E) from=30u to=35u
 let vbp_v = 0
 meas tran vbp_v avg v(VBP_E) from=30u to=35u
 let vdrp_minus_vdrn_mv = (vdrp_end - vdrn_end)*1e3
+
+* bias line settling after enable
+* Each line's settling time is the last time from enable to 30 us at which it lies more than
+* 5 mV from its final value, since a wake raises READY 3 us after bias_en. A line that never
+* comes within the band reads 25 us.
+let window = (time gt t_en) * (time lt 30u)
+let vbn_settle_us = (vecmax(time * window * (abs(v(VBN_E) - vbn_v) gt 5e-3)) - t_en)*1e6
+let vbcn_settle_us = (vecmax(time * window * (abs(v(VBCN_E) - vbcn_v) gt 5e-3)) - t_en)*1e6
+let vbcp_settle_us = (vecmax(time * window * (abs(v(VBCP_E) - vbcp_v) gt 5e-3)) - t_en)*1e6
+let vbp_settle_us = (vecmax(time * window * (abs(v(VBP_E) - vbp_v) gt 5e-3)) - t_en)*1e6
+
+* slowest line
+let line_settle_us = vbn_settle_us
+if vbcn_settle_us gt line_settle_us
+  let line_settle_us = vbcn_settle_us
+end
+if vbcp_settle_us gt line_settle_us
+  let line_settle_us = vbcp_settle_us
+end
+if vbp_settle_us gt line_settle_us
+  let line_settle_us = vbp_settle_us
+end
+
+* cascode buffer offset
+let vbcn_reference_end = 0
+meas tran vbcn_reference_end avg v(xbias_e.vbcn_reference) from=30u to=35u
+let vbcn_offset_mv = (vbcn_v - vbcn_reference_end)*1e3
 
 * kickback of the switched drive
 let drp_pp = 1
@@ -294,6 +321,12 @@ echo "start_us = $&start_us"
 echo "start_enable_us = $&start_enable_us"
 echo "start_ramp_us = $&start_ramp_us"
 echo "tail_settle_us = $&tail_settle_us"
+echo "vbn_settle_us = $&vbn_settle_us"
+echo "vbcn_settle_us = $&vbcn_settle_us"
+echo "vbcp_settle_us = $&vbcp_settle_us"
+echo "vbp_settle_us = $&vbp_settle_us"
+echo "line_settle_us = $&line_settle_us"
+echo "vbcn_offset_mv = $&vbcn_offset_mv"
 echo "ramp_vdd_at_start_v = $&ramp_vdd_at_start_v"
 echo "tail_ua = $&tail_ua"
 echo "tail_min_ua = $&tail_min_ua"

@@ -54,6 +54,7 @@ xen7 VBCP EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xen8 VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xen9 su enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xen10 nct enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+xen11 buffer_b EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * leakage stacks
 * At ff_hot M2 alone leaked 0.7 uA with its drain pulled to VDD. These switches stack with M2
@@ -66,10 +67,24 @@ xsw6 pc EN m6d VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * nmos cascode bias
 * Vgs of the cascode at its own density plus about 0.39 V, which at 125 C leaves the pair near
 * 0.2 V and the cascode near 0.15 V of the pair's Vgs, all the room between tail and output
-xpc1 VBCN pref VDD VDD sg13_lv_pmos w=2u l=4u ng=1
-xpc2 VBCN pc VDD VDD sg13_lv_pmos w=2u l=4u ng=1
-xmc VBCN VBCN bcn VSS sg13_lv_nmos w=4u l=2u ng=1
+xpc1 vbcn_reference pref VDD VDD sg13_lv_pmos w=2u l=4u ng=1
+xpc2 vbcn_reference pc VDD VDD sg13_lv_pmos w=2u l=4u ng=1
+xmc vbcn_reference vbcn_reference bcn VSS sg13_lv_nmos w=4u l=2u ng=1
 xrc bcn VSS VSS rppd w=0.5u l=715u b=0
+
+* nmos cascode buffer
+* The reference above stands on 370 kOhm and would charge the 29 pF of cascode gates in about
+* 10 us on a wake. A unity-gain buffer of one tail finger drives the line instead. Its diode
+* loads keep the first stage's gain near one, so the line itself is the dominant pole, and
+* the pull-up copies its diode four times, so at balance it carries the sink's two fingers.
+* From 0 V the pull-up runs at tens of uA and the line slews at about 1 V/us.
+xba buffer_a VBCN buffer_source VSS sg13_lv_nmos w=2u l=1u ng=1
+xbb buffer_b vbcn_reference buffer_source VSS sg13_lv_nmos w=2u l=1u ng=1
+xbt buffer_source VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+xbla buffer_a buffer_a VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+xblb buffer_b buffer_b VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+xbu VBCN buffer_b VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+xbs VBCN VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 * pmos cascode bias
 * VDD less a flat 0.2 V less the cascode Vsg at nearly its own density, so the loads keep 0.2 V

@@ -120,6 +120,7 @@ module megaf_seq (
     // restarts while the bias is off, so that the hold closes only after
     // CLEAN_CYCLES full cycles of REF and bias, both on wake and after a gap.
     logic       gap_reset_n;
+    logic       bias_on;
     logic [3:0] clean_count;
     logic       clean;
 
@@ -129,7 +130,7 @@ module megaf_seq (
     always_ff @(posedge clk or negedge gap_reset_n) begin
         if (!gap_reset_n) begin
             clean_count <= '0;
-        end else if (!bias_en) begin
+        end else if (!bias_on) begin
             clean_count <= '0;
         end else if (!clean) begin
             clean_count <= clean_count + 4'd1;
@@ -181,11 +182,11 @@ module megaf_seq (
 
     // registered outputs
     // Each output follows the state one cycle later. With the two enable
-    // flops, a cold start raises bias_en on the 4th REF edge after EN,
-    // closes the hold on the 16th, releases the clamp on the 124th and
-    // raises ready on the 128th. A wake raises bias_en and releases the
-    // clamp on the 4th, raises ready on the 7th and closes the hold on the
-    // 15th, once the clean count is full.
+    // flops, a cold start turns the registered bias on at the 4th REF edge
+    // after EN, closes the hold on the 16th, releases the clamp on the 124th
+    // and raises ready on the 128th. A wake turns the registered bias on and
+    // releases the clamp on the 4th, raises ready on the 7th and closes the
+    // hold on the 15th, once the clean count is full.
     logic awake;
     logic awake_last;
     logic cold_preset;
@@ -202,20 +203,27 @@ module megaf_seq (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             awake_last <= 1'b0;
-            bias_en    <= 1'b0;
+            bias_on    <= 1'b0;
             preset     <= 1'b0;
             clamp      <= 1'b1;
             ready      <= 1'b0;
         end else begin
             awake_last <= awake;
 
-            // bias_en falls one cycle after the hold switch opens
-            bias_en <= awake || awake_last;
+            // the bias falls one cycle after the hold switch opens
+            bias_on <= awake || awake_last;
             preset  <= state == COLD && cold_preset;
             clamp   <= !(state == RUN || state == WAKE || (state == COLD && cold_release));
             ready   <= state == RUN;
         end
     end
+
+    // bias enable
+    // EN starts the bias at once, without waiting for the synchroniser, so
+    // that the bias lines settle before the clamp is released on a wake. The
+    // registered copy keeps it on through the sleep's last cycle, and a low
+    // ref_ok or RST_N clears both.
+    assign bias_en = bias_on || (en && reset_async_n);
 
     // hold output
     // The short-gap flag clears it at once, so that it is already low when

@@ -474,3 +474,42 @@ def test_refgap_needs_the_macro():
     # Without the macro's nodes the run saves nothing and ngspice fails.
     with pytest.raises(MeasurementError):
         run(["source_only.sp"], whole_control("refgap.sp"))["vtune_gap_low_v"]
+
+
+# bias line settling
+
+BIAS_LINE_FINALS = ["let t_en = 5u", "let vbn_v = 0.3", "let vbcn_v = 0.6", "let vbcp_v = 0.5", "let vbp_v = 0.7"]
+BIAS_LINE_FIGURES = ["vbn_settle_us", "vbcn_settle_us", "vbcp_settle_us", "vbp_settle_us", "line_settle_us"]
+
+
+def bias_line_control():
+    control = ["tran 2n 40u 0 2n", *BIAS_LINE_FINALS]
+    control += group("bias.sp", "bias line settling after enable") + group("bias.sp", "slowest line")
+    return control + [f'echo "{name} = ${name}"'.replace("$", "$&") for name in BIAS_LINE_FIGURES]
+
+
+@pytest.mark.parametrize(
+    "taus, slowest",
+    [((0.5, 0.4, 0.3, 0.7), "vbp_settle_us"), ((0.9, 0.4, 0.3, 0.2), "vbn_settle_us")],
+    ids=["vbp_last", "vbn_first"],
+)
+def test_bias_lines_settle(taus, slowest):
+    # Each line settles to 5 mV after tau ln(step / 5 mV).
+    steps = {"vbn_settle_us": 0.3, "vbcn_settle_us": 0.6, "vbcp_settle_us": 0.7, "vbp_settle_us": 0.5}
+    params = dict(zip(["tau_bn", "tau_bcn", "tau_bcp", "tau_bp"], [f"{tau}u" for tau in taus]))
+    figures = run(["bias_lines.sp"], bias_line_control(), params)
+    expected = {name: tau * math.log(step / 5e-3) for (name, step), tau in zip(steps.items(), taus)}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01)
+    assert figures["line_settle_us"] == pytest.approx(expected[slowest], abs=0.01)
+
+
+def test_unsettled_line_reads_the_whole_window():
+    params = {"tau_bn": "0.5u", "tau_bcn": "0.4u", "tau_bcp": "0.3u", "tau_bp": "20u"}
+    figures = run(["bias_lines.sp"], bias_line_control(), params)
+    assert figures["line_settle_us"] == pytest.approx(25, abs=0.01)
+
+
+def test_bias_lines_need_every_line():
+    with pytest.raises(MeasurementError):
+        run(["source_only.sp"], bias_line_control())["line_settle_us"]

@@ -141,9 +141,11 @@ module sequencer_timing;
         expect_equal("reset_ready", ready, 0);
 
         // cold start
+        // EN starts the bias before the first REF edge.
         wake();
+        expect_equal("cold_bias_en_with_en", bias_en, 1);
         cycles(140);
-        expect_equal("cold_bias_en_edge", bias_edge, 4);
+        expect_equal("cold_bias_en_edge", bias_edge, 1);
         expect_equal("cold_preset_start_edge", preset_rise_edge, 8);
         expect_equal("cold_preset_end_edge", preset_fall_edge, 16);
         expect_equal("cold_hold_edge", hold_edge, 16);
@@ -155,8 +157,9 @@ module sequencer_timing;
         expect_equal("sleep_bias_en", bias_en, 0);
         expect_equal("sleep_clamp", clamp, 1);
         wake();
+        expect_equal("wake_bias_en_with_en", bias_en, 1);
         cycles(20);
-        expect_equal("wake_bias_en_edge", bias_edge, 4);
+        expect_equal("wake_bias_en_edge", bias_edge, 1);
         expect_equal("wake_preset_start_edge", preset_rise_edge, -1);
         expect_equal("wake_clamp_release_edge", clamp_edge, 4);
         expect_equal("wake_ready_edge", ready_edge, 7);
