@@ -73,7 +73,12 @@ mc:
 	done; \
 	exit $$status
 
-layout model:
+# drawn leaves
+# build/layout/CELL.gds for each cell that layout/megaf_layout.py draws
+layout:
+	$(or $(PYTHON_EXE),python3) layout/megaf_layout.py --out build/layout
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
