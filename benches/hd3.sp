@@ -3,6 +3,9 @@ MEGAF hd3 bench: slave distortion with the master at quadrature
 .include ../cells/ota.spice
 .include ../cells/master.spice
 .include ../cells/slave.spice
+.include ../cells/cap_c1.spice
+.include ../cells/cap_c2.spice
+.include ../cells/cap_c3.spice
 .include ../cells/pd.spice
 .include ../cells/integrator.spice
 .include ../cells/clamp.spice

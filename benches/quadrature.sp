@@ -3,6 +3,9 @@ MEGAF quadrature bench: master at the detector null, slave response and noise
 .include ../cells/ota.spice
 .include ../cells/master.spice
 .include ../cells/slave.spice
+.include ../cells/cap_c1.spice
+.include ../cells/cap_c2.spice
+.include ../cells/cap_c3.spice
 .include ../cells/pd.spice
 .include ../cells/integrator.spice
 .include ../cells/clamp.spice

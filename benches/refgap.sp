@@ -2,6 +2,9 @@ MEGAF refgap bench: one missing REF pulse with READY high, then REF stopping tog
 
 .include ../cells/ota.spice
 .include ../cells/slave.spice
+.include ../cells/cap_c1.spice
+.include ../cells/cap_c2.spice
+.include ../cells/cap_c3.spice
 .include ../cells/master.spice
 .include ../cells/refgen.spice
 .include ../cells/pd.spice

@@ -2,6 +2,9 @@ MEGAF wake bench: cold start, 100 us asleep, wake, and the slave response from R
 
 .include ../cells/ota.spice
 .include ../cells/slave.spice
+.include ../cells/cap_c1.spice
+.include ../cells/cap_c2.spice
+.include ../cells/cap_c3.spice
 .include ../cells/master.spice
 .include ../cells/refgen.spice
 .include ../cells/pd.spice

@@ -20,23 +20,22 @@ xg32 VDD VSS n2p n2n OUTP OUTN OUTP OUTN VTUNE VCM VBN VBCN VBCP VBP ota
 xrl VDD VSS OUTP OUTN OUTN OUTP OUTN OUTP VTUNE VCM VBN VBCN VBCP VBP ota
 
 * ladder capacitors
-* Each is two anti-parallel halves, so both nodes see the same bottom plate.
-* The halves are the ladder values of 3.176, 2.182 and 3.176 pF less the
-* measured node parasitics, and C3 also less 0.5 pF for the rated 1 pF load.
-xc1a n1p n1n cap_cmim w=32.17u l=32.17u
-xc1b n1n n1p cap_cmim w=32.17u l=32.17u
-xc2a n2p n2n cap_cmim w=26.69u l=26.69u
-xc2b n2n n2p cap_cmim w=26.69u l=26.69u
-xc3a OUTP OUTN cap_cmim w=29.67u l=29.67u
-xc3b OUTN OUTP cap_cmim w=29.67u l=29.67u
+* Each is an array of two anti-parallel halves, so both nodes see the same
+* bottom plate. They are the ladder values of 3.176, 2.182 and 3.176 pF less
+* the measured node parasitics, and C3 also less 0.5 pF for the rated 1 pF load.
+xc1 n1p n1n VSS cap_c1
+xc2 n2p n2n VSS cap_c2
+xc3 OUTP OUTN VSS cap_c3
 
 * wire estimates
-* about 20 fF of routing and 10 fF of bottom plate on each side of a node
-cw1p n1p VSS 30f
-cw1n n1n VSS 30f
-cw2p n2p VSS 30f
-cw2n n2n VSS 30f
-cw3p OUTP VSS 30f
-cw3n OUTN VSS 30f
+* about 20 fF of routing on each side of a node
+* The bottom plates come with the arrays' extracted netlists, and their
+* schematics have none.
+cw1p n1p VSS 20f
+cw1n n1n VSS 20f
+cw2p n2p VSS 20f
+cw2n n2n VSS 20f
+cw3p OUTP VSS 20f
+cw3n OUTN VSS 20f
 
 .ends slave
