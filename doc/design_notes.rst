@@ -371,6 +371,41 @@ Unknown outputs in the timing test
    hold output had lost its reset and stayed unknown while reset was held.
    It now also checks after every REF edge.
 
+Slave capacitors
+----------------
+
+Plate-to-plate coupling of small units
+   The first arrays held 24, 16 and 20 units of 9.25 to 9.40 um in four
+   columns, with a P bus and an N bus in each channel between the columns.
+   The extracted C2 then carried 68 fF between P and N beside its units,
+   2.9 to 3.5% above them over the corners against the 1% row. A unit alone
+   adds about 0.6 fF, where its TopMetal1 edge faces its own Metal5 margin,
+   and the buses added the rest wherever they ran beside a plate of the
+   other net. Wider channels and row gaps brought the coupling down to
+   20 fF only at three times the area. Each array is now a row of four units
+   of 18.9 to 22.7 um with one strap above and one below, and the coupling
+   is 0.47 to 0.65% at the worst corner.
+
+TopMetal1 of the kit's cmim
+   The cmim PCell draws its TopMetal1 from 0.4 um inside the MIM to 25 nm
+   outside it, as its Vmim array happens to fit the size. With the VSS ring
+   1.5 um from the MIM, the C2 dummies of 18.855 um left 1.48 um of
+   TopMetal1 space (TM1.b). The ring now stands 2 um off. The tabs at the
+   centre of such a unit also fell off the 5 nm grid, and the script now
+   snaps every box and via to it.
+
+PCell parameters of the via stack
+   The via stack PCell read its via counts as strings, failed inside the
+   kit's code, and KLayout went on with the cell. The script now passes
+   counts as numbers and sizes as strings with units, and stops on a PCell
+   that draws nothing.
+
+Reference of the capacitor benches
+   The first runs of the row arrays still compared each with the units of
+   its first array, so C1 read 0.42% at tt where its own units give 0.47%. The
+   reference in each bench now has the count and size of its cell's
+   schematic, and a schematic run of each bench reads 0%.
+
 Benches
 -------
 

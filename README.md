@@ -147,17 +147,19 @@ source and runs `make test`.
 | `make seq-smoke` | the sequencer alone in d_cosim, through reset, cold start, sleep, wake, a short gap and a lost REF |
 | `make corners` | each block's shortest bench at six crossings of process, supply, temperature and passives (benches/crossings.toml), recorded in runs/corners/ |
 | `make mc` | 200 fixed-seed samples of the quadrature bench at ss_cold and ss_hot, with the sigma and the worst sample of the edge recorded in runs/mc/ |
-| `make layout`, `make model` | not built yet, and they exit with an error |
+| `make layout` | the slave's capacitor arrays cap_c1, cap_c2 and cap_c3 drawn with the kit's PCells into build/layout/, each checked by `signoff run signoff/CELL.toml` |
+| `make model` | not built yet, and it exits with an error |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit per block, and the top level `megaf` |
+| cells | one SPICE subcircuit per block, hand-written except the capacitor arrays that cells/capacitors.py writes, and the top level `megaf` |
+| layout | the klayout.db script that draws the leaf layouts |
 | rtl | the wake-up sequencer in SystemVerilog |
 | benches | ngspice decks, one per row group, the slave copy's run, the crossings configuration and the mismatch summary |
 | model | the ladder program |
 | runs | recorded runs: the sign-off tables, and the attempts at rows not yet met |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | unit tests and their cases |
-| doc | the design review and the design notes |
+| doc | the design review, the design notes and pictures of the layouts |
