@@ -22,6 +22,9 @@ typ: seq
 # CI reads the verdict from the last line.
 test: unit seq layout
 	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run signoff/cap_c1.toml
+	$(SIGNOFF) run signoff/cap_c2.toml
+	$(SIGNOFF) run signoff/cap_c3.toml
 	$(SIGNOFF) run $(CONFIG)
 
 unit:
@@ -76,8 +79,8 @@ mc:
 	done; \
 	exit $$status
 
-# drawn leaf cells
-# Kit PCells need the klayout module, which $(PYTHON_EXE) carries.
+# drawn leaves
+# build/layout/CELL.gds for each cell that layout/megaf_layout.py draws
 layout:
 	$(or $(PYTHON_EXE),python3) layout/megaf_layout.py --out build/layout
 

@@ -77,6 +77,7 @@ xrc bcn VSS VSS rppd w=0.5u l=715u b=0
 * 10 us on a wake. A unity-gain buffer of one tail finger drives the line instead. Its diode
 * loads keep the first stage's gain near one, so the line itself is the dominant pole, and
 * the pull-up copies its diode four times, so at balance it carries the sink's two fingers.
+* A five-fold copy left the line 3 to 25 mV over its reference, against 2 to 11 mV under it.
 * From 0 V the pull-up runs at tens of uA and the line slews at about 1 V/us.
 xba buffer_a VBCN buffer_source VSS sg13_lv_nmos w=2u l=1u ng=1
 xbb buffer_b vbcn_reference buffer_source VSS sg13_lv_nmos w=2u l=1u ng=1

@@ -177,9 +177,21 @@ Settling of the cascode lines on wake
    0.01 V, every load ran fully on and VCM rose to 1.13 V before it settled
    6 us after the enable. The slave's response at the highest Vtune of that
    window is 1.26 MHz. The cold path is not affected, since its clamp is
-   released 120 us after the enable. The planned fix is a low-impedance
-   drive of VBCN, or smaller pair cascodes, so that the bias lines settle
-   within the 3 us between bias_en and READY on a wake.
+   released 120 us after the enable. VBCN is now driven by a unity-gain
+   buffer from its reference, which stands on 370 kOhm, and EN starts the
+   bias at once instead of at the fourth REF edge. In the bias bench VBCN
+   then settles within 5 mV 2.3 us after the enable at tt, against 11.4 us
+   before, and the wake bench at 125 C gives an edge of 0.951 MHz at ff_hot
+   and 0.977 MHz at tt with an output error at READY of 0.06 and 0.01 mV.
+   At ss_hot VBN itself takes 3.0 us and VBCP 3.7 us to settle within 5 mV,
+   so the bias_lines row is missed there.
+
+Offset of the cascode buffer
+   With the pull-up copying its diode four times and the sink made of two
+   tail fingers, the sink's higher Vds left VBCN 2.3 to 10.8 mV under its
+   reference over the corners (bias bench). A five-fold copy moved it to 3
+   to 25 mV over the reference, so the four-fold copy stays, and the
+   cascode_buffer_offset row is missed by 0.8 mV at ss_cold.
 
 Tuning loop
 -----------
@@ -402,6 +414,41 @@ Wiring capacitance of the shielded channels
    two nets of each matched pair also take neighbouring tracks, and their
    wiring then agrees within 3% on the outputs and within 10% on the load
    nodes cp and cn.
+
+Slave capacitors
+----------------
+
+Plate-to-plate coupling of small units
+   The first arrays held 24, 16 and 20 units of 9.25 to 9.40 um in four
+   columns, with a P bus and an N bus in each channel between the columns.
+   The extracted C2 then carried 68 fF between P and N beside its units,
+   2.9 to 3.5% above them over the corners against the 1% row. A unit alone
+   adds about 0.6 fF, where its TopMetal1 edge faces its own Metal5 margin,
+   and the buses added the rest wherever they ran beside a plate of the
+   other net. Wider channels and row gaps brought the coupling down to
+   20 fF only at three times the area. Each array is now a row of four units
+   of 18.9 to 22.7 um with one strap above and one below, and the coupling
+   is 0.47 to 0.65% at the worst corner.
+
+TopMetal1 of the kit's cmim
+   The cmim PCell draws its TopMetal1 from 0.4 um inside the MIM to 25 nm
+   outside it, as its Vmim array happens to fit the size. With the VSS ring
+   1.5 um from the MIM, the C2 dummies of 18.855 um left 1.48 um of
+   TopMetal1 space (TM1.b). The ring now stands 2 um off. The tabs at the
+   centre of such a unit also fell off the 5 nm grid, and the script now
+   snaps every box and via to it.
+
+PCell parameters of the via stack
+   The via stack PCell read its via counts as strings, failed inside the
+   kit's code, and KLayout went on with the cell. The script now passes
+   counts as numbers and sizes as strings with units, and stops on a PCell
+   that draws nothing.
+
+Reference of the capacitor benches
+   The first runs of the row arrays still compared each with the units of
+   its first array, so C1 read 0.42% at tt where its own units give 0.47%. The
+   reference in each bench now has the count and size of its cell's
+   schematic, and a schematic run of each bench reads 0%.
 
 Benches
 -------

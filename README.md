@@ -45,7 +45,8 @@ bisecting Vtune to that null, computed from the master's response at 1, 3,
 ## Results
 
 Every figure below comes from the schematic (transistors, no extracted
-layout). No figure comes from the model yet, and no block is drawn yet. The
+layout) unless its row says otherwise. No figure comes from the model yet.
+The drawn leaves and their own checks are described under Layout. Most
 runs are the whole `signoff run signoff/megaf.toml` made on this circuit
 before its CI run, whose row table is kept in
 `runs/follower_circuit/table.md`, and, for the lock bench, one
@@ -63,7 +64,7 @@ The margin is the distance from the worst figure to its limit.
 | supply | at most 260 uA | 247.3 uA | tt | 12.7 uA | lock | met |
 | hd3 | at most -40 dBc | -40.9 dBc | ss_cold | 0.9 dB | hd3 | met |
 | noise (stretch) | at most 150 uV | 249 uV | ff_hot | | quadrature | missed |
-| wake_edge | 0.94 to 1.06 MHz | 1.371 MHz | ff_hot, 125 C | | wake | missed |
+| wake_edge | 0.94 to 1.06 MHz | 0.951 MHz | ff_hot, 125 C | 1.1% | wake, at tt and ff_hot only | met there |
 | wake_ready | at most 10 us | 6.5 us | every corner | 3.5 us | wake | met |
 | sleep_current (stretch) | at most 1 uA | 1.47 uA | ff_hot, 125 C | | wake | missed |
 | mismatch_edge | 0.94 to 1.06 MHz | 1.042 MHz (ss_cold sigma 1.15%, ss_hot 0.80%) | ss_cold | 1.8% | quadrature | met |
@@ -77,7 +78,9 @@ The margin is the distance from the worst figure to its limit.
 | refstop_edge (project) | 0.94 to 1.06 MHz | 0.991 MHz | tt | 5.1% | refstop | met |
 | residual_error (project) | within 0.5% | +2.17% | ss_cold | | lock | missed |
 | preset_error (project) | within 30 mV | -208 mV | ss_hot | | lock | missed |
-| wake_output_error (project) | at most 1 mV | 48.4 mV | ss_hot, 125 C | | wake | missed |
+| wake_output_error (project) | at most 1 mV | 0.063 mV | ff_hot, 125 C | 0.94 mV | wake, at tt and ff_hot only | met there |
+| bias_lines (project) | at most 3 us | 3.73 us | ss_hot | | bias | missed |
+| cascode_buffer_offset (project) | within 10 mV | -10.8 mV | ss_cold | | bias | missed |
 | refgap_ready (project) | at least 0.6 V | 1.20 V | tt | 0.6 V | refgap | met |
 | refgap_edge (project) | 0.94 to 1.06 MHz | 0.985 MHz | tt | 4.5% | refgap | met |
 | refgap_sleep (project) | at most 1 uA | 0.13 uA | tt | 0.87 uA | refgap | met |
@@ -98,8 +101,11 @@ come from the same lock runs.
 
 In sleep Ctune droops by less than 0.15 mV over 100 us at 125 C at every
 wake corner (wake bench), against 29 mV in the first circuit. The wake rows
-are missed for another reason, the settling of the bias lines on wake, which
-doc/design_notes.rst describes. The crossings of `make corners` are recorded
+were missed next through the settling of the bias lines on wake. VBCN is
+now driven by a buffer and EN starts the bias at once, and the wake figures
+above come from `signoff sim signoff/megaf.toml wake` at tt and ff_hot on
+this circuit. The bias rows come from the bias bench at every corner, and
+the ss_hot wake run is left to the sign-off run. The crossings of `make corners` are recorded
 in runs/corners/, where the quadrature edge at ff, 1.08 V and 125 C falls to
 0.922 MHz.
 
@@ -107,6 +113,26 @@ Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in
 runs/attempts/. The whole of `.ci/run` took 49 minutes on 8 cores
 (runs/ci.md).
+
+## Layout
+
+`make layout` draws four leaves with one klayout.db script,
+layout/megaf_layout.py. Each has a configuration of kind analog, which
+signoff judges on DRC, LVS and one row simulated on its extracted netlist.
+
+| Leaf | Size | Row | Figure, extracted |
+|---|---|---|---|
+| ota | 62.2 x 133.4 um | CMFB phase margin at tt, at least 45 deg | 67.1 deg (schematic 65.7) |
+| cap_c1 | 164.4 x 92.2 um | plate-to-plate capacitance within 1% of its units | 0.52% at ff_cold |
+| cap_c2 | 141.1 x 80.6 um | plate-to-plate capacitance within 1% of its units | 0.65% at ff_cold |
+| cap_c3 | 153.8 x 86.9 um | plate-to-plate capacitance within 1% of its units | 0.47% at ff_cold |
+
+The figures come from `signoff run signoff/CELL.toml` on each leaf before
+the CI run. The macro's benches simulate the three capacitor arrays
+extracted. They still simulate the unit OTA's schematic, which stands in
+`signoff/pending`. The rules bench measures LU.b and the wide-metal spacing
+on all four layouts with the project's own script, layout/rule_check.py,
+described in doc/layout_rules.rst.
 
 ## Ports
 
@@ -127,7 +153,7 @@ Two commands set up and check the design on a fresh machine:
 
 ```
 make typ     # the whole macro at the typical corner: cold start, lock and the locked response
-make test    # unit tests, then signoff run signoff/megaf.toml
+make test    # unit tests, the drawn leaves' configurations, then signoff run signoff/megaf.toml
 ```
 
 The project needs ngspice, Icarus Verilog, Python 3 with pytest, the IHP
@@ -147,17 +173,19 @@ source and runs `make test`.
 | `make seq-smoke` | the sequencer alone in d_cosim, through reset, cold start, sleep, wake, a short gap and a lost REF |
 | `make corners` | each block's shortest bench at six crossings of process, supply, temperature and passives (benches/crossings.toml), recorded in runs/corners/ |
 | `make mc` | 200 fixed-seed samples of the quadrature bench at ss_cold and ss_hot, with the sigma and the worst sample of the edge recorded in runs/mc/ |
-| `make layout`, `make model` | not built yet, and they exit with an error |
+| `make layout` | the unit OTA and the slave's capacitor arrays cap_c1, cap_c2 and cap_c3 drawn with the kit's PCells into build/layout/, each checked by `signoff run signoff/CELL.toml` |
+| `make model` | not built yet, and it exits with an error |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit per block, and the top level `megaf` |
+| cells | one SPICE subcircuit per block, hand-written except the capacitor arrays that cells/capacitors.py writes, and the top level `megaf` |
+| layout | the klayout.db script that draws the leaf layouts |
 | rtl | the wake-up sequencer in SystemVerilog |
 | benches | ngspice decks, one per row group, the slave copy's run, the crossings configuration and the mismatch summary |
 | model | the ladder program |
 | runs | recorded runs: the sign-off tables, and the attempts at rows not yet met |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | unit tests and their cases |
-| doc | the design review and the design notes |
+| doc | the design review, the design notes and pictures of the layouts |
