@@ -185,9 +185,14 @@ the bias, the integrator, the REF detector and the sequencer.
    * - C3
      - The clamp is released on the same REF edge as READY rises.
      - medium
-     - The clamp is released at least 3 us before READY on both paths.
+     - The clamp is released at least 3 us before READY on both paths. EN
+       starts the bias at once, and a buffer drives the cascode line VBCN,
+       so that the bias lines settle by the clamp's release on a wake.
      - wake bench with a 50 mV DC input prints ``output_error_mv`` at READY
-       (project row wake_output_error). Sequencer smoke run.
+       (project row wake_output_error). Sequencer smoke run. bias bench
+       prints the lines' settling and the buffer's offset (project rows
+       bias_lines and cascode_buffer_offset), and the planted fault
+       cascode_buffer_length collapses VBCN.
    * - C4
      - One missing REF pulse lets 95 mV of detector error reach Ctune with
        READY high.

@@ -11,3 +11,18 @@ The whole of .ci/run was run once on a clean clone of main with the shared docum
 | notes | one operating point of the quadrature bench (a bisection step of mismatch sample 26 at ss_cold) converged only through ngspice's transient fallback, listed in signoff/pending |
 
 The lock and wake transients ran first, and the refstop and refgap transients started about 24 minutes in, since the tool starts the rows' runs in their order and the project's rows follow the locked ones. The refstop bench, 320 us of whole-macro transient, ended the run.
+
+## CI run with the drawn leaves
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that merges the drawn unit OTA and capacitor arrays and adds the VBCN buffer. The capacitor arrays are simulated extracted in the macro's benches, and the unit OTA only in its own configuration.
+
+| Item | Result |
+|---|---|
+| exit status | 1 |
+| wall time | 3374 s (56 minutes) |
+| unit and measurement tests | 184 passed |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3 (DRC, LVS, extraction and each leaf's row) |
+| sign-off verdict | SIGNOFF FAIL, 21 of 36 spec items passed; the planted fault cascode_buffer_length was caught |
+| failures not on signoff/pending | cm_edge, 0.939 MHz at ff_hot with the input 30 mV low; refgap_ready, refgap_edge and refgap_sleep, whose run stopped with a time step too small at 200.7 us |
+
+The wake rows were met at tt, ss_hot and ff_hot in this run. After it, one commit listed the four failing rows in signoff/pending with their figures, recorded this run and updated the design review. That commit was not run through CI, so the next CI run is the first to judge it.

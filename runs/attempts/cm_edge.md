@@ -1,0 +1,10 @@
+# cm_edge
+
+The project row holds the slave edge, with the master at quadrature, within 0.94 to 1.06 MHz with the input common mode 30 mV below and above VCM, at every corner. Every figure is from the quadrature bench.
+
+| Attempt | Circuit | Run | Worst figure | Cause |
+|---|---|---|---|---|
+| 1 | ladder capacitors as two cap_cmim halves with 30 fF wire estimates a node, schematic | whole sign-off run before the CI run of that circuit | 0.948 MHz at ff_hot, input 30 mV low (met) | |
+| 2 | ladder capacitors as drawn arrays, simulated extracted, wire estimates of 20 fF a node | CI run on a clean clone (runs/ci.md) | 0.939 MHz at ff_hot, input 30 mV low | the arrays' extraction gives 17 to 23 fF of ground capacitance a node, more than the 10 fF share that the estimates dropped |
+
+The next attempt takes the extracted node capacitance out of the drawn arrays' units.
