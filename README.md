@@ -81,11 +81,11 @@ The margin is the distance from the worst figure to its limit.
 | wake_output_error (project) | at most 1 mV | 0.063 mV | ff_hot, 125 C | 0.94 mV | wake, at tt and ff_hot only | met there |
 | bias_lines (project) | at most 3 us | 3.73 us | ss_hot | | bias | missed |
 | cascode_buffer_offset (project) | within 10 mV | -10.8 mV | ss_cold | | bias | missed |
-| refgap_ready (project) | at least 0.6 V | 1.20 V | tt | 0.6 V | refgap | met |
-| refgap_edge (project) | 0.94 to 1.06 MHz | 0.985 MHz | tt | 4.5% | refgap | met |
-| refgap_sleep (project) | at most 1 uA | 0.13 uA | tt | 0.87 uA | refgap | met |
+| refgap_ready (project) | at least 0.6 V | no value | tt | | refgap | run stopped, see signoff/pending |
+| refgap_edge (project) | 0.94 to 1.06 MHz | no value | tt | | refgap | run stopped, see signoff/pending |
+| refgap_sleep (project) | at most 1 uA | no value | tt | | refgap | run stopped, see signoff/pending |
 | cm_hd3 (project) | at most -40 dBc | -39.4 dBc | ss_cold, input 30 mV low | | hd3 | missed |
-| cm_edge (project) | 0.94 to 1.06 MHz | 0.948 MHz | ff_hot, input 30 mV low | 0.9% | quadrature | met |
+| cm_edge (project) | 0.94 to 1.06 MHz | 0.939 MHz | ff_hot, input 30 mV low | | quadrature, capacitor arrays extracted, CI run | missed |
 | cm_ripple (project) | at most 1.0 dB | 0.77 dB | ss_cold, input 30 mV low | 0.23 dB | quadrature | met |
 
 The locked Vtune (the triode gate line) and the tuning slope at each corner
@@ -111,8 +111,9 @@ in runs/corners/, where the quadrature edge at ff, 1.08 V and 125 C falls to
 
 Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in
-runs/attempts/. The whole of `.ci/run` took 49 minutes on 8 cores
-(runs/ci.md).
+runs/attempts/. The whole of `.ci/run` took 49 minutes on 8 cores on the
+schematic, and 56 minutes with the drawn leaves, where it failed on the four
+rows that signoff/pending now lists (runs/ci.md).
 
 ## Layout
 
