@@ -12,13 +12,13 @@ vn_drive nb 0 dc 0 ac 1
 xfrom_n pb nb 0 cap_c1
 
 * reference
-* the schematic's 4 units of 22.73 um straight from the kit, half each way
+* the schematic's 4 units of 22.615 um straight from the kit, half each way
 vref_drive pr 0 dc 0 ac 1
 vref_sense nr 0 0
-xref_a1 pr nr cap_cmim w=22.73u l=22.73u
-xref_a2 pr nr cap_cmim w=22.73u l=22.73u
-xref_b1 nr pr cap_cmim w=22.73u l=22.73u
-xref_b2 nr pr cap_cmim w=22.73u l=22.73u
+xref_a1 pr nr cap_cmim w=22.615u l=22.615u
+xref_a2 pr nr cap_cmim w=22.615u l=22.615u
+xref_b1 nr pr cap_cmim w=22.615u l=22.615u
+xref_b2 nr pr cap_cmim w=22.615u l=22.615u
 
 .control
 set num_threads=1

@@ -12,13 +12,13 @@ vn_drive nb 0 dc 0 ac 1
 xfrom_n pb nb 0 cap_c2
 
 * reference
-* the schematic's 4 units of 18.855 um straight from the kit, half each way
+* the schematic's 4 units of 18.77 um straight from the kit, half each way
 vref_drive pr 0 dc 0 ac 1
 vref_sense nr 0 0
-xref_a1 pr nr cap_cmim w=18.855u l=18.855u
-xref_a2 pr nr cap_cmim w=18.855u l=18.855u
-xref_b1 nr pr cap_cmim w=18.855u l=18.855u
-xref_b2 nr pr cap_cmim w=18.855u l=18.855u
+xref_a1 pr nr cap_cmim w=18.77u l=18.77u
+xref_a2 pr nr cap_cmim w=18.77u l=18.77u
+xref_b1 nr pr cap_cmim w=18.77u l=18.77u
+xref_b2 nr pr cap_cmim w=18.77u l=18.77u
 
 .control
 set num_threads=1

@@ -12,13 +12,13 @@ vn_drive nb 0 dc 0 ac 1
 xfrom_n pb nb 0 cap_c3
 
 * reference
-* the schematic's 4 units of 20.965 um straight from the kit, half each way
+* the schematic's 4 units of 20.86 um straight from the kit, half each way
 vref_drive pr 0 dc 0 ac 1
 vref_sense nr 0 0
-xref_a1 pr nr cap_cmim w=20.965u l=20.965u
-xref_a2 pr nr cap_cmim w=20.965u l=20.965u
-xref_b1 nr pr cap_cmim w=20.965u l=20.965u
-xref_b2 nr pr cap_cmim w=20.965u l=20.965u
+xref_a1 pr nr cap_cmim w=20.86u l=20.86u
+xref_a2 pr nr cap_cmim w=20.86u l=20.86u
+xref_b1 nr pr cap_cmim w=20.86u l=20.86u
+xref_b2 nr pr cap_cmim w=20.86u l=20.86u
 
 .control
 set num_threads=1

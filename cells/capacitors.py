@@ -7,12 +7,15 @@ HERE = pathlib.Path(__file__).resolve().parent
 # arrays of the slave's ladder capacitors
 # Each array replaces two anti-parallel cap_cmim halves of the slave. The
 # target is the two halves' value at tt from the kit's area and edge terms,
-# and the unit is the square on the 5 nm grid that comes closest to it with
-# four units.
+# less 1.5%, and the unit is the square on the 5 nm grid that comes closest
+# to it with four units.
+# The 1.5% centres the locked edge between the ff_hot and ss_cold corners
+# with the arrays extracted, which add their plates' coupling and bottom
+# plates to each node.
 ARRAYS = {
-    "cap_c1": {"unit": 22.73, "halves": 32.17, "target_pf": 3.1150, "total_pf": 3.1145},
-    "cap_c2": {"unit": 18.855, "halves": 26.69, "target_pf": 2.1456, "total_pf": 2.1451},
-    "cap_c3": {"unit": 20.965, "halves": 29.67, "target_pf": 2.6504, "total_pf": 2.6506},
+    "cap_c1": {"unit": 22.615, "halves": 32.17, "target_pf": 3.0683, "total_pf": 3.0686},
+    "cap_c2": {"unit": 18.77, "halves": 26.69, "target_pf": 2.1134, "total_pf": 2.1139},
+    "cap_c3": {"unit": 20.86, "halves": 29.67, "target_pf": 2.6106, "total_pf": 2.6108},
 }
 
 # one row, half A outside and half B inside
@@ -43,8 +46,8 @@ def netlist(name):
         f".subckt {name} P N VSS",
         "",
         "* active units",
-        f"* {len(PATTERN)} units of {array['unit']:g} um give {array['total_pf']:.4f} pF at tt, against {array['target_pf']:.4f} pF",
-        f"* for the two {array['halves']:g} um halves they replace. Four large units keep the",
+        f"* {len(PATTERN)} units of {array['unit']:g} um give {array['total_pf']:.4f} pF at tt, against {array['target_pf']:.4f} pF,",
+        f"* 1.5% under the two {array['halves']:g} um halves they replace. Four large units keep the",
         "* plates' edges, and with them the extracted coupling between P and N, short.",
         "* One unit for all three arrays would take 244 units or more to bring each",
         "* within 0.3%, and an edge bias of 0.1 um moves the ratios of these units",

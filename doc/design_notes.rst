@@ -450,6 +450,15 @@ Reference of the capacitor benches
    reference in each bench now has the count and size of its cell's
    schematic, and a schematic run of each bench reads 0%.
 
+Edge after extraction
+   With the arrays simulated extracted, the slave edge with the master at
+   quadrature fell from 0.948 to 0.939 MHz at ff_hot with the input common
+   mode 30 mV low, under the 0.94 MHz limit. The extraction adds the
+   coupling between the plates and 17 to 23 fF of bottom plate on each
+   node, against the 10 fF share that the wire estimates gave up. The
+   arrays now aim 1.5% under the ladder's values, which centres the edge
+   between the ff_hot and ss_cold corners (see runs/attempts/cm_edge.md).
+
 Benches
 -------
 
