@@ -167,3 +167,10 @@ The test layouts are boxes listed in text files, which the tests turn into
 GDS in a temporary folder. The kit's deck, run on the same layouts, flags
 LU.b, M1.e, M2.e, M3.f and TM2.bR exactly where the figures show a failure,
 with one marker each, and leaves the long N+ strip unflagged.
+
+A planted fault draws the unit OTA with substrate ties only below and above
+its stack of NMOS rows, without the four tie rows between them. The OTA's
+LU.b figure then rises from 12.1 um to 37.35 um, the kit's deck flags LU.b
+on all 15 fingers of the input pair row and the sense row, and LVS still
+matches. Any one of those four tie rows left out alone keeps the figure at
+17.95 um or less, within the rule.
