@@ -26,6 +26,8 @@ xref_driver REF ref_drive VDD VSS sg13g2_inv_1
 xdetector detector_supply VSS REF REF_OK REF_RUN refdet
 xload ref_ok_load REF_OK VDD VSS sg13g2_buf_1
 xload_run ref_run_load REF_RUN VDD VSS sg13g2_buf_1
+cwire_ok REF_OK VSS 10f
+cwire_run REF_RUN VSS 10f
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control

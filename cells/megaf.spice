@@ -32,4 +32,14 @@ xclamp VDD VSS OUTP OUTN clamp clamp
 * Vtune runs to all twelve OTAs across the macro.
 cw_vtune VTUNE VSS 100f
 
+* control lines
+* about 10 fF of routing on each line between the sequencer, the detector,
+* the gates and the blocks that they switch
+cw_ref_ok ref_ok VSS 10f
+cw_ref_run ref_run VSS 10f
+cw_bias_en bias_en VSS 10f
+cw_preset preset VSS 10f
+cw_hold hold VSS 10f
+cw_clamp clamp VSS 10f
+
 .ends megaf

@@ -469,6 +469,17 @@ Sequencer in AC runs
    file, and benches/slave_copy.py runs the same netlist again without the
    macro for the slave copy's AC response and the settling time.
 
+Time step stop in the refgap run
+   The refgap run at tt stopped with a time step too small at 200.7 us, on
+   the REF node, in the CI run of the drawn leaves. That is the instant at
+   which the short-gap flag's snap latch trips after REF stops together with
+   EN, and the flag then fell in 0.2 ns on a line with no load but the gates
+   it drives, while the sequencer's bridges and the hold gate switched with
+   it. The control lines between the sequencer, the detector, the gates and
+   the blocks that they switch now carry 10 fF of estimated routing each,
+   and the refgap run at tt passes that instant and meets its three rows.
+   The short-gap trip time at tt moved by less than 2 ns (refdet bench).
+
 Loop bench stimulus
    The loop bench's preset drive was inverted, so the preset switch stayed
    closed after the cold start and held Vtune near Vpreset. The bench showed
