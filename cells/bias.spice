@@ -79,13 +79,16 @@ xrc bcn VSS VSS rppd w=0.5u l=715u b=0
 * the pull-up copies its diode four times, so at balance it carries the sink's two fingers.
 * A five-fold copy left the line 3 to 25 mV over its reference, against 2 to 11 mV under it.
 * From 0 V the pull-up runs at tens of uA and the line slews at about 1 V/us.
+* The sink stands under a diode at the pair's density, so its Vds equals the tail's; at the
+* line's own Vds it carried more and left the line up to 11 mV under its reference at ss_cold.
 xba buffer_a VBCN buffer_source VSS sg13_lv_nmos w=2u l=1u ng=1
 xbb buffer_b vbcn_reference buffer_source VSS sg13_lv_nmos w=2u l=1u ng=1
 xbt buffer_source VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xbla buffer_a buffer_a VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 xblb buffer_b buffer_b VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 xbu VBCN buffer_b VDD VDD sg13_lv_pmos w=8u l=1u ng=4
-xbs VBCN VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
+xbsc VBCN VBCN sink_drain VSS sg13_lv_nmos w=8u l=1u ng=4
+xbs sink_drain VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 * pmos cascode bias
 * VDD less a flat 0.2 V less the cascode Vsg at nearly its own density, so the loads keep 0.2 V

@@ -190,8 +190,11 @@ Offset of the cascode buffer
    With the pull-up copying its diode four times and the sink made of two
    tail fingers, the sink's higher Vds left VBCN 2.3 to 10.8 mV under its
    reference over the corners (bias bench). A five-fold copy moved it to 3
-   to 25 mV over the reference, so the four-fold copy stays, and the
-   cascode_buffer_offset row is missed by 0.8 mV at ss_cold.
+   to 25 mV over the reference. The four-fold copy stays, and the sink now
+   stands under a diode at the pair's density, so that its Vds equals the
+   buffer tail's. VBCN then sits within 3.5 mV of its reference at every
+   corner, and the lines settle within 5 mV after 3.11 us at ss_hot, where
+   VBCP is the slowest, so the bias_lines row is still missed there.
 
 Tuning loop
 -----------
