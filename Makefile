@@ -4,6 +4,7 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 
 CONFIG := signoff/megaf.toml
+REF_CONFIG := signoff/megaf_ref.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := cmfb bias quadrature hd3 integrator refdet loop
 MC_CORNERS := ss_cold ss_hot
@@ -18,14 +19,19 @@ all: seq
 typ: seq
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
-# The drawn leaves' own configurations run first, and the macro's last, since
-# CI reads the verdict from the last line.
+# The drawn leaves' own configurations run first. The macro's two then run
+# side by side, the lost-REF cases on 2 cores and the rest on 6, and their
+# logs follow, the macro's last, since CI reads the verdict from the last line.
 test: unit seq layout
 	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run signoff/cap_c1.toml
 	$(SIGNOFF) run signoff/cap_c2.toml
 	$(SIGNOFF) run signoff/cap_c3.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(REF_CONFIG) -j 2 > build/megaf_ref.log 2>&1 & ref_pid=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j 6 > build/megaf.log 2>&1; main_status=$$?; \
+	wait $$ref_pid; ref_status=$$?; \
+	cat build/megaf_ref.log build/megaf.log; \
+	test $$ref_status -eq 0 && test $$main_status -eq 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
