@@ -154,7 +154,7 @@ Two commands set up and check the design on a fresh machine:
 
 ```
 make typ     # the whole macro at the typical corner: cold start, lock and the locked response
-make test    # unit tests, the drawn leaves' configurations, then signoff run signoff/megaf.toml
+make test    # unit tests, the drawn leaves' configurations, then signoff/megaf_ref.toml and signoff/megaf.toml side by side
 ```
 
 The project needs ngspice, Icarus Verilog, Python 3 with pytest, the IHP
