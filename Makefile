@@ -11,16 +11,16 @@ MC_SAMPLES := 200
 SEQUENCER_VVP := build/seq/megaf_seq.vvp
 SEQUENCER_SMOKE := build/seq/smoke
 
-.PHONY: all typ test unit ladder seq seq-smoke corners mc layout model clean
+.PHONY: all typ test unit ladder seq seq-smoke corners mc layout ota-netlist model clean
 
 all: seq
 
-typ: seq
+typ: seq ota-netlist
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
 # The drawn leaves' own configurations run first, and the macro's last, since
 # CI reads the verdict from the last line.
-test: unit seq layout
+test: unit seq layout ota-netlist
 	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run signoff/cap_c1.toml
 	$(SIGNOFF) run signoff/cap_c2.toml
@@ -69,7 +69,7 @@ corners: seq
 
 # mismatch
 # 200 fixed-seed samples of the quadrature bench at each slow corner
-mc:
+mc: ota-netlist
 	mkdir -p runs/mc
 	status=0; \
 	for corner in $(MC_CORNERS); do \
@@ -83,6 +83,13 @@ mc:
 # build/layout/CELL.gds for each cell that layout/megaf_layout.py draws
 layout:
 	$(or $(PYTHON_EXE),python3) layout/megaf_layout.py --out build/layout
+
+# unit OTA as the macro simulates it
+# Magic's netlist of the drawn OTA, with each device's fingers joined back into
+# the schematic's device so that the benches' device probes find it
+ota-netlist: layout
+	$(SIGNOFF) extract signoff/ota.toml ota
+	$(PYTHON) layout/join_fingers.py build/extracted/ota.spice --schematic cells/ota.spice --cell ota --out build/layout/ota.spice
 
 model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2

@@ -56,8 +56,8 @@ The margin is the distance from the worst figure to its limit.
 
 | Row | Limit | Worst figure | At | Margin | Bench | Status |
 |---|---|---|---|---|---|---|
-| edge_tt | 0.94 to 1.06 MHz | 0.990 MHz | tt | 5.0% | lock | met |
-| edge | 0.94 to 1.06 MHz | 0.952 MHz | ff_hot | 1.2% | lock | met |
+| edge_tt | 0.94 to 1.06 MHz | 0.975 MHz | tt | 3.5% | lock, OTA and capacitor arrays extracted | met |
+| edge | 0.94 to 1.06 MHz | 0.930 MHz | ff_hot | | lock, OTA and capacitor arrays extracted | missed |
 | ripple | at most 1.0 dB | 0.79 dB | ss_cold | 0.21 dB | lock | met |
 | attenuation | at least 38 dB | 44.4 dB | ss_cold | 6.4 dB | lock | met |
 | cold_start | at most 150 us | 128.5 us | every corner | 21.5 us | lock | met |
@@ -85,7 +85,7 @@ The margin is the distance from the worst figure to its limit.
 | refgap_edge (project) | 0.94 to 1.06 MHz | no value | tt | | refgap | run stopped, see signoff/pending |
 | refgap_sleep (project) | at most 1 uA | no value | tt | | refgap | run stopped, see signoff/pending |
 | cm_hd3 (project) | at most -40 dBc | -39.4 dBc | ss_cold, input 30 mV low | | hd3 | missed |
-| cm_edge (project) | 0.94 to 1.06 MHz | 0.939 MHz | ff_hot, input 30 mV low | | quadrature, capacitor arrays extracted, CI run | missed |
+| cm_edge (project) | 0.94 to 1.06 MHz | 0.924 MHz | ff_hot, input 30 mV low | | quadrature, OTA and capacitor arrays extracted | missed |
 | cm_ripple (project) | at most 1.0 dB | 0.77 dB | ss_cold, input 30 mV low | 0.23 dB | quadrature | met |
 
 The locked Vtune (the triode gate line) and the tuning slope at each corner
@@ -129,9 +129,14 @@ signoff judges on DRC, LVS and one row simulated on its extracted netlist.
 | cap_c3 | 153.8 x 86.9 um | plate-to-plate capacitance within 1% of its units | 0.47% at ff_cold |
 
 The figures come from `signoff run signoff/CELL.toml` on each leaf before
-the CI run. The macro's benches simulate the three capacitor arrays
-extracted. They still simulate the unit OTA's schematic, which stands in
-`signoff/pending`. The rules bench measures LU.b and the wide-metal spacing
+the CI run. The macro's benches simulate all four leaves extracted. For the
+unit OTA, `make ota-netlist` joins the fingers of each device in Magic's
+netlist back into the schematic's device with layout/join_fingers.py and
+keeps every extracted capacitance, so the benches' device probes still find
+the tails and the triode device, and the whole-macro transients keep the
+schematic's device count. runs/ota_in_macro.md compares the bias,
+quadrature and lock benches at tt on this netlist with the OTA's
+schematic. The rules bench measures LU.b and the wide-metal spacing
 on all four layouts with the project's own script, layout/rule_check.py,
 described in doc/layout_rules.rst.
 
@@ -175,6 +180,7 @@ source and runs `make test`.
 | `make corners` | each block's shortest bench at six crossings of process, supply, temperature and passives (benches/crossings.toml), recorded in runs/corners/ |
 | `make mc` | 200 fixed-seed samples of the quadrature bench at ss_cold and ss_hot, with the sigma and the worst sample of the edge recorded in runs/mc/ |
 | `make layout` | the unit OTA and the slave's capacitor arrays cap_c1, cap_c2 and cap_c3 drawn with the kit's PCells into build/layout/, each checked by `signoff run signoff/CELL.toml` |
+| `make ota-netlist` | the unit OTA's extracted netlist with its fingers joined, build/layout/ota.spice, which the macro's benches simulate; `make typ`, `make test` and `make mc` build it first |
 | `make model` | not built yet, and it exits with an error |
 
 ## Repository
@@ -182,7 +188,7 @@ source and runs `make test`.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit per block, hand-written except the capacitor arrays that cells/capacitors.py writes, and the top level `megaf` |
-| layout | the klayout.db script that draws the leaf layouts |
+| layout | the klayout.db script that draws the leaf layouts, the own rule checks and the script that joins the OTA's extracted fingers |
 | rtl | the wake-up sequencer in SystemVerilog |
 | benches | ngspice decks, one per row group, the slave copy's run, the crossings configuration and the mismatch summary |
 | model | the ladder program |
