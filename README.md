@@ -64,7 +64,7 @@ The margin is the distance from the worst figure to its limit.
 | supply | at most 260 uA | 247.3 uA | tt | 12.7 uA | lock | met |
 | hd3 | at most -40 dBc | -40.9 dBc | ss_cold | 0.9 dB | hd3 | met |
 | noise (stretch) | at most 150 uV | 249 uV | ff_hot | | quadrature | missed |
-| wake_edge | 0.94 to 1.06 MHz | 0.951 MHz | ff_hot, 125 C | 1.1% | wake, at tt and ff_hot only | met there |
+| wake_edge | 0.94 to 1.06 MHz | 0.931 MHz | ff_hot, 125 C | | wake, at tt and ff_hot only, OTA and capacitor arrays extracted | missed |
 | wake_ready | at most 10 us | 6.5 us | every corner | 3.5 us | wake | met |
 | sleep_current (stretch) | at most 1 uA | 1.47 uA | ff_hot, 125 C | | wake | missed |
 | mismatch_edge | 0.94 to 1.06 MHz | 1.042 MHz (ss_cold sigma 1.15%, ss_hot 0.80%) | ss_cold | 1.8% | quadrature | met |

@@ -70,16 +70,16 @@ The extracted OTA costs 4% more CPU time in the lock transient, and keeps the sc
 
 ## Wake bench at 125 C
 
-| Figure | tt, OTA extracted |
-|---|---|
-| wake_edge | 0.9632 MHz |
-| wake_ready | 6.50 us |
-| sleep current | 0.586 uA |
-| wake_output_error | 0.048 mV |
-| wall time | 1835 s |
+| Figure | tt, OTA extracted | ff_hot, OTA extracted |
+|---|---|---|
+| wake_edge | 0.9632 MHz | 0.9309 MHz |
+| wake_ready | 6.50 us | 6.50 us |
+| sleep current | 0.586 uA | 1.487 uA |
+| wake_output_error | 0.048 mV | 0.015 mV |
+| wall time | 1835 s | 1925 s |
 
-The wake run at tt recorded in runs/attempts/wake_edge.md, with the OTA and the capacitor arrays both as schematics, gave a wake_edge of 0.977 MHz.
+The wake runs recorded in runs/attempts/wake_edge.md, with the OTA and the capacitor arrays both as schematics, gave a wake_edge of 0.977 MHz at tt and 0.951 MHz at ff_hot.
 
 ## Edge after extraction
 
-With the OTA extracted, the slave edge falls by 1.0% at tt and by 1.6% at ff_hot, and the lock bench's edge at ff_hot, 0.930 MHz, misses the edge row's 0.94 MHz. The OTA's extracted wiring adds, on each side, about 240 fF to the slave's first node, where five units meet, and about 135 fF to its second node and its output. The master's nodes get about 120 to 135 fF. The ladder and master capacitors were sized as their targets less the node parasitics of the OTA's schematic, which has no wiring, so the slave's time constants now grow more than the master's. Sizing the capacitors less these extracted node capacitances is the fix, and it is not made yet.
+With the OTA extracted, the slave edge falls by 1.0% at tt and by 1.6% at ff_hot, and at ff_hot both the lock bench's edge, 0.930 MHz, and the wake bench's, 0.931 MHz, miss the 0.94 MHz of the edge and wake_edge rows. The OTA's extracted wiring adds, on each side, about 240 fF to the slave's first node, where five units meet, and about 135 fF to its second node and its output. The master's nodes get about 120 to 135 fF. The ladder and master capacitors were sized as their targets less the node parasitics of the OTA's schematic, which has no wiring, so the slave's time constants now grow more than the master's. Sizing the capacitors less these extracted node capacitances is the fix, and it is not made yet.
