@@ -75,7 +75,7 @@ The margin is the distance from the worst figure to its limit.
 | sequencer_bench, flow rows | | | | | sequencer, flow | not built |
 | refstop_ready_low (project) | at most 3 us | 2.2 us | tt | 0.8 us | refstop | met |
 | refstop_cold_path (project) | 120 to 150 us | 130.0 us | tt | 10 us | refstop | met |
-| refstop_edge (project) | 0.94 to 1.06 MHz | 0.991 MHz | tt | 5.1% | refstop | met |
+| refstop_edge (project) | 0.94 to 1.06 MHz | 0.977 MHz | tt | 3.7% | refstop, OTA and capacitor arrays extracted | met |
 | residual_error (project) | within 0.5% | +2.17% | ss_cold | | lock | missed |
 | preset_error (project) | within 30 mV | -208 mV | ss_hot | | lock | missed |
 | wake_output_error (project) | at most 1 mV | 0.063 mV | ff_hot, 125 C | 0.94 mV | wake, at tt and ff_hot only | met there |

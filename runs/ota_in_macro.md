@@ -6,7 +6,7 @@ The macro's benches simulate build/layout/ota.spice, which `make ota-netlist` wr
 
 ## Runs
 
-Each run is `signoff sim signoff/megaf.toml BENCH --corner C --samples 0 -j 1`. The runs of the OTA's schematic used the same command on the configuration of the commit before, which has no cell entry for the OTA, so the capacitor arrays are extracted in both. Two simulations ran at a time on a machine that other work shared, with a load of about 6 on 8 cores, so the wall times are longer than those of an idle machine. The two lock runs at tt ran side by side and compare directly. Every figure comes from these runs, and none from the schematic of the capacitor arrays.
+Each run is `signoff sim signoff/megaf.toml BENCH --corner C --samples 0 -j 1`. The runs of the OTA's schematic used the same command on signoff/megaf.toml as it stood before the OTA's cell entry was added, so the capacitor arrays are extracted in both. Two simulations ran at a time on a machine that other work shared, with a load of about 6 on 8 cores, so the wall times are longer than those of an idle machine. The two lock runs at tt ran side by side and compare directly. Every figure in the tables comes from these runs.
 
 ## Bias bench at tt
 
@@ -66,7 +66,7 @@ K_t is read through the probe of xslave.xg21.xmr, which finds the joined triode 
 | ngspice transient alone | 1352 s | 1407 s | |
 | CPU time | 1364 s | 1425 s | |
 
-The extracted OTA costs 4% more CPU time in the lock transient, and keeps the schematic's 23 devices a unit. Magic's netlist as it stands would have had 69.
+The extracted OTA costs 4% more CPU time in the lock transient, and keeps the schematic's 23 devices a unit. Magic's netlist as it stands would have had 69. Under the same load the lock run of the OTA's schematic took 1385 s against about 1050 s on an idle machine. The wake and refstop runs below had no run of the OTA's schematic beside them, and their 1835 s and 2243 s are 1.31 and 1.32 times the idle figures of the OTA's schematic, about 1400 s and 1700 s, the same ratio as the lock run's load.
 
 ## Wake bench at 125 C
 
@@ -79,6 +79,15 @@ The extracted OTA costs 4% more CPU time in the lock transient, and keeps the sc
 | wall time | 1835 s | 1925 s |
 
 The wake runs recorded in runs/attempts/wake_edge.md, with the OTA and the capacitor arrays both as schematics, gave a wake_edge of 0.977 MHz at tt and 0.951 MHz at ff_hot.
+
+## Refstop bench at tt
+
+| Figure | OTA extracted |
+|---|---|
+| refstop_ready_low | 2.20 us |
+| refstop_cold_path | 130.0 us |
+| refstop_edge | 0.9772 MHz |
+| wall time | 2243 s |
 
 ## Edge after extraction
 
