@@ -418,6 +418,20 @@ Wiring capacitance of the shielded channels
    wiring then agrees within 3% on the outputs and within 10% on the load
    nodes cp and cn.
 
+Slave edge with the unit OTA extracted
+   With every unit OTA simulated from its extracted netlist, the slave edge
+   with the master at quadrature fell by 1.9% at ff_hot, to 0.930 MHz with
+   the input common mode 30 mV low, and rose by 0.5% at ss_cold, to
+   1.031 MHz with it 30 mV high (quadrature bench). The OTA's wiring adds
+   about 240 fF a side to the slave's first node, where five units meet,
+   and 120 to 135 fF to each of the other slave and master nodes
+   (runs/ota_in_macro.md). A common trim of the three arrays moves every
+   corner alike and cannot bring both ends inside the limits, so the edge,
+   wake_edge and cm_edge rows stand in signoff/pending. The planned fix
+   sizes the ladder and master capacitors each less the extracted
+   capacitance of its own nodes, and then looks for the part of the shift
+   that differs between the corners.
+
 Slave capacitors
 ----------------
 
