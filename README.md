@@ -44,76 +44,67 @@ bisecting Vtune to that null, computed from the master's response at 1, 3,
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no extracted
-layout) unless its row says otherwise. No figure comes from the model yet.
-The drawn leaves and their own checks are described under Layout. Most
-runs are the whole `signoff run signoff/megaf.toml` made on this circuit
-before its CI run, whose row table is kept in
-`runs/follower_circuit/table.md`, and, for the lock bench, one
-`signoff sim signoff/megaf.toml lock --corner C` at each corner with the
-bench's 10 ns largest step (the whole run used 20 ns and stopped at ff_cold).
+Every figure below comes from the CI run of runs/ci.md, the whole of
+`.ci/run` on a clean clone. In every bench of the macro the unit OTA and the
+capacitor arrays cap_c1, cap_c2 and cap_c3 are simulated from their
+extracted layouts, and every other block from its schematic. The rules rows
+come from the drawn layouts themselves. No figure comes from the model yet.
 The margin is the distance from the worst figure to its limit.
 
 | Row | Limit | Worst figure | At | Margin | Bench | Status |
 |---|---|---|---|---|---|---|
-| edge_tt | 0.94 to 1.06 MHz | 0.975 MHz | tt | 3.5% | lock, OTA and capacitor arrays extracted | met |
-| edge | 0.94 to 1.06 MHz | 0.930 MHz | ff_hot | | lock, OTA and capacitor arrays extracted | missed |
-| ripple | at most 1.0 dB | 0.79 dB | ss_cold | 0.21 dB | lock | met |
-| attenuation | at least 38 dB | 44.4 dB | ss_cold | 6.4 dB | lock | met |
-| cold_start | at most 150 us | 128.5 us | every corner | 21.5 us | lock | met |
-| supply | at most 260 uA | 247.3 uA | tt | 12.7 uA | lock | met |
-| hd3 | at most -40 dBc | -40.9 dBc | ss_cold | 0.9 dB | hd3 | met |
-| noise (stretch) | at most 150 uV | 249 uV | ff_hot | | quadrature | missed |
-| wake_edge | 0.94 to 1.06 MHz | 0.931 MHz | ff_hot, 125 C | | wake, at tt and ff_hot only, OTA and capacitor arrays extracted | missed |
-| wake_ready | at most 10 us | 6.5 us | every corner | 3.5 us | wake | met |
-| sleep_current (stretch) | at most 1 uA | 1.47 uA | ff_hot, 125 C | | wake | missed |
-| mismatch_edge | 0.94 to 1.06 MHz | 1.042 MHz (ss_cold sigma 1.15%, ss_hot 0.80%) | ss_cold | 1.8% | quadrature | met |
+| edge_tt | 0.94 to 1.06 MHz | 0.984 MHz | tt | 4.4% | lock | met |
+| edge | 0.94 to 1.06 MHz | 0.936 MHz (highest 1.059 at ss_cold) | ff_hot | | lock | missed |
+| ripple | at most 1.0 dB | 0.76 dB | ss_cold | 0.24 dB | lock | met |
+| attenuation | at least 38 dB | 44.1 dB | ss_cold | 6.1 dB | lock | met |
+| cold_start | at most 150 us | 128.5 us | tt | 21.5 us | lock | met |
+| supply | at most 260 uA | 250.7 uA | tt | 9.3 uA | lock | met |
+| hd3 | at most -40 dBc | -40.2 dBc | ss_cold | 0.2 dB | hd3 | met |
+| noise (stretch) | at most 150 uV | 241 uV | ff_hot | | quadrature | missed |
+| wake_edge | 0.94 to 1.06 MHz | 0.937 MHz | ff_hot, 125 C | | wake | missed |
+| wake_ready | at most 10 us | 6.5 us | ss_hot, 125 C | 3.5 us | wake | met |
+| sleep_current (stretch) | at most 1 uA | 1.49 uA | ff_hot, 125 C | | wake | missed |
+| mismatch_edge | 0.94 to 1.06 MHz | 1.051 MHz | ss_cold, sample 12 of 30 | 0.9% | quadrature | met |
 | model_edge, model_yield | | | | | model | not built |
-| cmfb_stability | at least 45 deg | 57.6 deg | ff_cold | 12.6 deg | cmfb | met |
-| loop_stability | at most 20% | 16.5% | ff_cold | 3.5% | loop | met |
+| cmfb_stability | at least 45 deg | 61.4 deg | ff_cold | 16.4 deg | cmfb | met |
+| loop_stability | at most 20% | 14.7% | ff_cold | 5.3% | loop | met |
 | bias_startup | at most 3 us | 0.28 us | ss_hot | 2.7 us | bias | met |
 | sequencer_bench, flow rows | | | | | sequencer, flow | not built |
 | refstop_ready_low (project) | at most 3 us | 2.2 us | tt | 0.8 us | refstop | met |
 | refstop_cold_path (project) | 120 to 150 us | 130.0 us | tt | 10 us | refstop | met |
-| refstop_edge (project) | 0.94 to 1.06 MHz | 0.977 MHz | tt | 3.7% | refstop, OTA and capacitor arrays extracted | met |
-| residual_error (project) | within 0.5% | +2.17% | ss_cold | | lock | missed |
-| preset_error (project) | within 30 mV | -208 mV | ss_hot | | lock | missed |
-| wake_output_error (project) | at most 1 mV | 0.063 mV | ff_hot, 125 C | 0.94 mV | wake, at tt and ff_hot only | met there |
-| bias_lines (project) | at most 3 us | 3.73 us | ss_hot | | bias | missed |
-| cascode_buffer_offset (project) | within 10 mV | -10.8 mV | ss_cold | | bias | missed |
-| refgap_ready (project) | at least 0.6 V | no value | tt | | refgap | run stopped, see signoff/pending |
-| refgap_edge (project) | 0.94 to 1.06 MHz | no value | tt | | refgap | run stopped, see signoff/pending |
-| refgap_sleep (project) | at most 1 uA | no value | tt | | refgap | run stopped, see signoff/pending |
-| cm_hd3 (project) | at most -40 dBc | -39.4 dBc | ss_cold, input 30 mV low | | hd3 | missed |
-| cm_edge (project) | 0.94 to 1.06 MHz | 0.924 MHz | ff_hot, input 30 mV low | | quadrature, OTA and capacitor arrays extracted | missed |
-| cm_ripple (project) | at most 1.0 dB | 0.77 dB | ss_cold, input 30 mV low | 0.23 dB | quadrature | met |
+| refstop_edge (project) | 0.94 to 1.06 MHz | 0.986 MHz | tt | 4.9% | refstop | met |
+| residual_error (project) | within 0.5% | +2.82% | ss_cold | | lock | missed |
+| preset_error (project) | within 30 mV | -227 mV | ss_hot | | lock | missed |
+| wake_output_error (project) | at most 1 mV | 0.19 mV | tt, 125 C | 0.81 mV | wake | met |
+| refgap_ready (project) | at least 0.6 V | 1.20 V | tt | 0.6 V | refgap | met |
+| refgap_edge (project) | 0.94 to 1.06 MHz | 0.981 MHz | tt | 4.3% | refgap | met |
+| refgap_sleep (project) | at most 1 uA | 0.13 uA | tt | 0.87 uA | refgap | met |
+| cm_hd3 (project) | at most -40 dBc | -38.9 dBc | ss_cold, input 30 mV low | | hd3 | missed |
+| cm_edge (project) | 0.94 to 1.06 MHz | 0.930 MHz | ff_hot, input 30 mV low | | quadrature | missed |
+| cm_ripple (project) | at most 1.0 dB | 0.79 dB | ss_cold, input 30 mV high | 0.21 dB | quadrature | met |
+| bias_lines (project) | at most 3 us | 3.26 us | ss_hot | | bias | missed |
+| cascode_buffer_offset (project) | within 10 mV | +3.5 mV | ff_hot | 6.5 mV | bias | met |
+| latchup_tie_distance (project) | at most 20 um | 12.1 um | drawn leaves | 7.9 um | rules | met |
+| wide_metal_margin (project) | at least 0 um | 0.8 um | drawn leaves | 0.8 um | rules | met |
+| wide_metal_violations (project) | none | 0 | drawn leaves | | rules | met |
 
-The locked Vtune (the triode gate line) and the tuning slope at each corner
-come from the same lock runs.
+The refstop and refgap rows belong to the configuration
+signoff/megaf_ref.toml, and all others to signoff/megaf.toml. The locked
+Vtune, the triode gate line, sits at 0.684 V at tt, 0.818 V at ss_cold,
+0.895 V at ss_hot, 0.590 V at ff_cold and 0.642 V at ff_hot (lock bench).
+At ss_hot that is 15 mV above VDD - 0.2 V.
 
-| Corner | Vtune at lock | Below VDD - 0.2 V | K_t | Settled after EN |
-|---|---|---|---|---|
-| tt | 0.676 V | 0.324 V | 3.9 per V | 30.5 us |
-| ss_cold | 0.803 V | 0.077 V | 2.6 per V | 52.7 us |
-| ss_hot | 0.874 V | 0.006 V | 1.5 per V | 58.0 us |
-| ff_cold | 0.586 V | 0.534 V | 7.4 per V | 24.5 us |
-| ff_hot | 0.637 V | 0.483 V | 2.5 per V | 22.0 us |
-
-In sleep Ctune droops by less than 0.15 mV over 100 us at 125 C at every
-wake corner (wake bench), against 29 mV in the first circuit. The wake rows
-were missed next through the settling of the bias lines on wake. VBCN is
-now driven by a buffer and EN starts the bias at once, and the wake figures
-above come from `signoff sim signoff/megaf.toml wake` at tt and ff_hot on
-this circuit. The bias rows come from the bias bench at every corner, and
-the ss_hot wake run is left to the sign-off run. The crossings of `make corners` are recorded
-in runs/corners/, where the quadrature edge at ff, 1.08 V and 125 C falls to
+The 200-sample mismatch runs of `make mc` are in runs/mc/, with a sigma of
+the edge of 1.09% at ss_cold and 0.78% at ss_hot and no sample outside the
+limits. The crossings of `make corners` are recorded in runs/corners/ on an
+earlier circuit, where the quadrature edge at ff, 1.08 V and 125 C falls to
 0.922 MHz.
 
 Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in
-runs/attempts/. The whole of `.ci/run` took 49 minutes on 8 cores on the
-schematic, and 56 minutes with the drawn leaves, where it failed on the four
-rows that signoff/pending now lists (runs/ci.md).
+runs/attempts/. The edge rows are missed at ff_hot since the OTA's
+extracted wiring loads the slave's first node more than the master's nodes
+(runs/ota_in_macro.md and doc/design_notes.rst).
 
 ## Layout
 

@@ -26,3 +26,18 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | failures not on signoff/pending | cm_edge, 0.939 MHz at ff_hot with the input 30 mV low; refgap_ready, refgap_edge and refgap_sleep, whose run stopped with a time step too small at 200.7 us |
 
 The wake rows were met at tt, ss_hot and ff_hot in this run. After it, one commit listed the four failing rows in signoff/pending with their figures, recorded this run and updated the design review. That commit was not run through CI, so the next CI run is the first to judge it.
+
+## CI run with every leaf extracted
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that records the 200-sample mismatch runs. Every bench of the macro simulates the unit OTA and the three capacitor arrays extracted. The refstop and refgap cases ran in their own configuration, signoff/megaf_ref.toml, on 2 cores beside signoff/megaf.toml on 6.
+
+| Item | Result |
+|---|---|
+| exit status | 0 |
+| wall time | 3615 s (60 minutes) |
+| unit and measurement tests | 219 passed |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3; the planted layout fault substrate_ties_at_ends was caught by the OTA's DRC |
+| lost-REF cases | SIGNOFF PASS for megaf_ref, 7 of 7 items |
+| sign-off verdict | SIGNOFF OPEN for megaf, 17 of 30 spec items passed, every failing item on signoff/pending; both planted faults were caught |
+
+The refgap run ended after 1656 s and the refstop run after 2387 s, and their two cores then stood idle while the last wake runs, which had started after the five lock runs, ran on to the end. The Makefile now gives signoff/megaf.toml all 8 cores beside the 2 of the lost-REF cases. The figures of the README come from this run.
