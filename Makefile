@@ -20,16 +20,16 @@ typ: seq ota-netlist
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
 # The drawn leaves' own configurations run first. The macro's two then run
-# side by side, the lost-REF cases on 2 cores beside the rest on all 8, so
-# that no core idles once the lost-REF cases end. Their logs follow, the
-# macro's last, since CI reads the verdict from the last line.
+# side by side, the lost-REF cases on 2 cores and the rest on 6, and their
+# logs follow, the macro's last, since CI reads the verdict from the last line.
+# Ten runs on the 8 cores slowed the lock and wake runs past their time-outs.
 test: unit seq layout ota-netlist
 	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run signoff/cap_c1.toml
 	$(SIGNOFF) run signoff/cap_c2.toml
 	$(SIGNOFF) run signoff/cap_c3.toml
 	$(SIGNOFF) run $(REF_CONFIG) -j 2 > build/megaf_ref.log 2>&1 & ref_pid=$$!; \
-	$(SIGNOFF) run $(CONFIG) -j 8 > build/megaf.log 2>&1; main_status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j 6 > build/megaf.log 2>&1; main_status=$$?; \
 	wait $$ref_pid; ref_status=$$?; \
 	cat build/megaf_ref.log build/megaf.log; \
 	test $$ref_status -eq 0 && test $$main_status -eq 0

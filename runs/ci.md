@@ -40,4 +40,6 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | lost-REF cases | SIGNOFF PASS for megaf_ref, 7 of 7 items |
 | sign-off verdict | SIGNOFF OPEN for megaf, 17 of 30 spec items passed, every failing item on signoff/pending; both planted faults were caught |
 
-The refgap run ended after 1656 s and the refstop run after 2387 s, and their two cores then stood idle while the last wake runs, which had started after the five lock runs, ran on to the end. The Makefile now gives signoff/megaf.toml all 8 cores beside the 2 of the lost-REF cases. The figures of the README come from this run.
+The refgap run ended after 1656 s and the refstop run after 2387 s, and their two cores then stood idle while the last wake runs, which had started after the five lock runs, ran on to the end. The figures of the README come from this run.
+
+A further run gave signoff/megaf.toml all 8 cores beside the 2 of the lost-REF cases. With ten runs on eight cores every lock run passed its 30-minute time-out and every wake run its 40 minutes, so that run exited with 1 after 2961 s with SIGNOFF FAIL on rows that gave no value. The Makefile is back to 6 cores for the macro, as in the run above, and the run of 60 minutes stands as the measure of the CI time.
