@@ -43,7 +43,16 @@ def control_lines(text):
     return lines[starts[0] + 1 : ends[0]]
 
 
-def copy_deck(run_deck, control, settings):
+def fixture_lines(text):
+    lines = text.splitlines()
+    for line in lines:
+        word = line.strip().lower()
+        if word in (".control", ".endc", ".end") or MACRO.match(line.strip()):
+            raise CopyError(f"a copy's netlist holds elements only, not {line.strip()!r}")
+    return lines
+
+
+def copy_deck(run_deck, control, settings, fixtures=()):
     lines = run_deck.splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     if len(starts) != 1:
@@ -56,7 +65,7 @@ def copy_deck(run_deck, control, settings):
         raise CopyError("the run's deck must instantiate the macro exactly once, as xmegaf")
 
     presets = [f'set {variable} = "{value!r}"' for variable, value in settings.items()]
-    return "\n".join(kept + [".control"] + presets + control + [".endc", ".end", ""])
+    return "\n".join(kept + list(fixtures) + [".control"] + presets + control + [".endc", ".end", ""])
 
 
 def settings_from(arguments, values):
@@ -75,6 +84,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Runs a bench's slave copy without the macro, at the Vtune that the macro's run reached.")
     parser.add_argument("--control", type=pathlib.Path, action="append", required=True,
                         help="file holding a .control section for the copy, run in the order given")
+    parser.add_argument("--netlist", type=pathlib.Path, action="append", default=[],
+                        help="file of the copy's fixtures, added to the run's netlist without the macro")
     parser.add_argument("settings", nargs="+", help="VARIABLE=FIGURE, a control variable set from a figure of the run")
     arguments = parser.parse_args(argv)
 
@@ -83,8 +94,9 @@ def main(argv=None):
         run_deck = (folder / "run.sp").read_text()
         run_log = (folder / "run.log").read_text()
         control = [line for path in arguments.control for line in control_lines(path.read_text())]
+        fixtures = [line for path in arguments.netlist for line in fixture_lines(path.read_text())]
         settings = settings_from(arguments.settings, figures(run_log))
-        (folder / "copy.sp").write_text(copy_deck(run_deck, control, settings))
+        (folder / "copy.sp").write_text(copy_deck(run_deck, control, settings, fixtures))
     except (KeyError, OSError, CopyError) as error:
         print(f"slave copy: {error}", file=sys.stderr)
         return 1

@@ -486,6 +486,16 @@ Sequencer in AC runs
    file, and benches/slave_copy.py runs the same netlist again without the
    macro for the slave copy's AC response and the settling time.
 
+Copies in the whole-macro transients
+   The slave copy and the master copy stood in the transient decks, with
+   their bias off, so that the copy run could reuse the deck. Their devices
+   were still evaluated at every time step, 12 of the lock deck's 24 unit
+   OTAs and 8 of the wake deck's 20, and the whole CI run took 60 minutes.
+   The copies' fixtures now live in benches/copy_slave.cir and
+   benches/copy_master.cir, which benches/slave_copy.py adds to the copy
+   run only. The lock run at tt took half its former time with every figure
+   unchanged within 0.02% (runs/copy_run/).
+
 Time step stop in the refgap run
    The refgap run at tt stopped with a time step too small at 200.7 us, on
    the REF node, in the CI run of the drawn leaves. That is the instant at

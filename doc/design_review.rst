@@ -167,7 +167,8 @@ the bias, the integrator, the REF detector and the sequencer.
        that rises with temperature, a follower between Ctune and the triode
        gates, and VCM from a replica of the unit's output branch.
      - lock prints ``kt_per_v`` at every corner. Row mismatch_edge at ss_cold
-       and ss_hot. ``make mc`` with 200 samples is built and not yet run.
+       and ss_hot. ``make mc`` with 200 samples at each, recorded in
+       runs/mc/.
    * - C1
      - With the bias off, Vpreset and the parked integrator output fall to
        0 V and the off switches leak about 12 nA from Vtune at 125 C.
@@ -260,3 +261,99 @@ Review of the revised plan
      - Short-gap flag, hold closed again after 10 clean REF cycles, READY on
        the held Vtune at cycle 7 of a wake.
      - refgap bench, and the wake bench's edge over 20 us from READY.
+
+Review of the drawn core
+------------------------
+
+The circuit with the unit OTA and the slave's capacitor arrays drawn and
+extracted was reviewed as built, with its figures taken again from a fresh
+CI run. The fixes below are the revised plan's, and only the split of the
+edge error into its causes is in the circuit so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The pair and its NMOS cascode share the pair's Vgs, so Gm Rout falls
+       to 44 at ff_hot and the locked edge to 0.936 MHz.
+     - high
+     - A gain-boosted NMOS cascode with Gm Rout of at least 400 at both
+       window ends.
+     - cmfb bench prints ``gm_rout_low`` and ``gm_rout_high``, and the rows
+       edge and wake_edge. The boosted cascode and the row on the quadrature
+       bench at ff, 1.08 V, 125 C are not built yet.
+   * - D2
+     - The tail law starves ss_cold (2.3 uA), where the square drive
+       compresses the master's Gm and the loop locks about 1.9% high.
+     - high
+     - Tails from a translinear loop with no subtraction.
+     - bias bench prints ``tail_ua``, and the rows residual_error and
+       cm_hd3. The new tail is not built yet.
+   * - D3
+     - The pair-cascode node gives 2 to 3 ns of excess delay at ss_cold.
+     - high
+     - The small boosted cascode and the larger cold tail, at most 0.5 ns.
+     - The cmfb bench's excess delay is not built yet.
+   * - D4
+     - The ripple filter loads the master's second section by 6.7% of G,
+       and extraction loads the slave's first node twice as much as the
+       master's.
+     - medium
+     - Followers on the master outputs, and every capacitor sized less the
+       extracted capacitance of its own nodes.
+     - quadrature bench prints the phase of each master section. The
+       residual split and the resized capacitors are not built yet.
+   * - D5
+     - The drive switches run near threshold at ss_cold and delay the
+       master drive by 0.5 to 2 ns.
+     - medium
+     - Larger drive switches, and a residual split that sees the drive.
+     - The residual split of the lock bench is not built yet.
+
+Review of the revision for tracking
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A PMOS follower on a master output does not fit at ss_cold, and an
+       NMOS follower leaves the integrator's NMOS pair too little room.
+     - high
+     - NMOS followers of at most 0.3 ns, and a PMOS input pair in the
+       integrator.
+     - Not built yet.
+   * - T2
+     - The PTAT-squared tails leave the W/L 4 pair's gm rising only 1.05
+       times from ff_cold to ss_hot.
+     - high
+     - A pair of about 16u/1u and a tail rising about 3.1 times.
+     - Not built yet. The review row pair_gm_ratio in ``signoff/pending``
+       holds today's figure.
+   * - T3
+     - A parked integrator output on an undriven Vpreset shares charge into
+       Ctune when the hold closes.
+     - medium
+     - Park on a follower of Ctune powered with the bias.
+     - Not built yet.
+   * - T4
+     - The copies of slave and master in the transient decks are evaluated
+       at every step, and CI would grow past an hour.
+     - medium
+     - The copies live only in the copy run.
+     - The copies' fixtures are in benches/copy_slave.cir and
+       benches/copy_master.cir. The lock run at tt with and without them is
+       compared in runs/copy_run/, and the whole CI run is timed in
+       runs/ci.md. The shorter lock transient is not built yet.

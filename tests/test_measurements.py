@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from bench_control import BENCHES, MeasurementError, group, preamble, run, split_groups
+from bench_control import BENCHES, CASES, MeasurementError, group, preamble, run, split_groups
 
 sys.path.insert(0, str(BENCHES))
 
@@ -370,6 +370,42 @@ def test_lock_through_the_copy(tmp_path, monkeypatch, capsys):
     quadrature = REFERENCE * CAPACITANCE / (SLOPE * detector_null())
     assert copied["residual_error_pct"] == pytest.approx(100 * (0.5 / quadrature - 1), abs=0.15)
     assert "xmegaf" not in (tmp_path / "copy.sp").read_text().lower().split(".control")[0].replace("xmegaf.", "")
+
+
+def test_copy_fixtures_from_their_own_netlist(tmp_path, monkeypatch, capsys):
+    # The transient holds no copy. The copy run takes its fixtures from --netlist.
+    cases = ["tunable_ladder.sp", "cold_start.sp"]
+    figures = copy_run(cases, "lock.sp", {"ready_time": "20u", "tau": "10u"}, tmp_path, monkeypatch)
+    assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
+    assert "xcopy_p" not in (tmp_path / "run.sp").read_text().lower()
+    status, out, err = run_copy(["--netlist", str(CASES / "locked_copy.sp"), "--control", str(BENCHES / "copy_response.sp"),
+                                 "vtune_text=vtune_v"], capsys)
+    assert status == 0, err
+    assert slave_copy.figures(out)["edge_mhz"] == pytest.approx(1.0, rel=0.005)
+
+
+def test_copy_without_its_fixtures_fails(tmp_path, monkeypatch, capsys):
+    figures = copy_run(["tunable_ladder.sp", "cold_start.sp"], "lock.sp", {"ready_time": "20u", "tau": "10u"}, tmp_path, monkeypatch)
+    assert figures["vtune_v"] == pytest.approx(0.5, abs=1e-4)
+    status, out, err = run_copy(["--control", str(BENCHES / "copy_response.sp"), "vtune_text=vtune_v"], capsys)
+    assert status != 0 and out == ""
+
+
+@pytest.mark.parametrize(
+    "fixtures",
+    [None, "vtune vtune_copy 0 dc 0\n.control\n.endc\n", "xmegaf a b megaf\n"],
+    ids=["missing", "control", "macro"],
+)
+def test_copy_refuses_a_bad_netlist(fixtures, tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "vtune_v = 0.5\n")
+    netlist = tmp_path / "fixtures.cir"
+    if fixtures is not None:
+        netlist.write_text(fixtures)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, out, err = run_copy(["--netlist", str(netlist), "--control", str(BENCHES / "copy_response.sp"), "vtune_text=vtune_v"],
+                                capsys)
+    assert status != 0 and out == ""
+    assert "slave copy" in err
 
 
 @pytest.mark.parametrize(

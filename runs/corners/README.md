@@ -12,3 +12,7 @@ The files here are written by `make corners`, which runs each block's shortest b
 | ff_slow_passives | ff | 1.32 V | 125 C | wcs |
 
 In the run recorded here the slave edge with the master at quadrature is 0.922 MHz at ff_low_hot, below the specification's 0.94 MHz, and the case is listed in signoff/pending. Every other row holds at every crossing.
+
+## The drawn core at ff_low_hot
+
+The files above come from the schematic circuit before the layouts were drawn. The crossing ff_low_hot was run once more on the drawn core, with the unit OTA and the capacitor arrays cap_c1, cap_c2 and cap_c3 simulated extracted, by `signoff sim signoff/megaf.toml quadrature --corner ff_hot --at vdd=1.08 --samples 0`. Its whole output is quadrature_drawn_ff_low_hot.txt. The slave edge with the master at quadrature is 0.906 MHz with the input at VCM and 0.900 MHz with it 30 mV low, so this crossing is the macro's worst point. It stays listed in signoff/pending.
