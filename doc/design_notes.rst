@@ -494,7 +494,8 @@ Copies in the whole-macro transients
    The copies' fixtures now live in benches/copy_slave.cir and
    benches/copy_master.cir, which benches/slave_copy.py adds to the copy
    run only. The lock run at tt took half its former time with every figure
-   unchanged within 0.02% (runs/copy_run/).
+   unchanged within 0.02% (runs/copy_run/), and the whole CI run took 37
+   minutes with every row's figure as before (runs/ci.md).
 
 Time step stop in the refgap run
    The refgap run at tt stopped with a time step too small at 200.7 us, on

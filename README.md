@@ -44,7 +44,7 @@ bisecting Vtune to that null, computed from the master's response at 1, 3,
 
 ## Results
 
-Every figure below comes from the CI run of runs/ci.md, the whole of
+Every figure below comes from the last CI run of runs/ci.md, the whole of
 `.ci/run` on a clean clone. In every bench of the macro the unit OTA and the
 capacitor arrays cap_c1, cap_c2 and cap_c3 are simulated from their
 extracted layouts, and every other block from its schematic. The rules rows

@@ -40,6 +40,21 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | lost-REF cases | SIGNOFF PASS for megaf_ref, 7 of 7 items |
 | sign-off verdict | SIGNOFF OPEN for megaf, 17 of 30 spec items passed, every failing item on signoff/pending; both planted faults were caught |
 
-The refgap run ended after 1656 s and the refstop run after 2387 s, and their two cores then stood idle while the last wake runs, which had started after the five lock runs, ran on to the end. The figures of the README come from this run.
+The refgap run ended after 1656 s and the refstop run after 2387 s, and their two cores then stood idle while the last wake runs, which had started after the five lock runs, ran on to the end.
 
-A further run gave signoff/megaf.toml all 8 cores beside the 2 of the lost-REF cases. With ten runs on eight cores every lock run passed its 30-minute time-out and every wake run its 40 minutes, so that run exited with 1 after 2961 s with SIGNOFF FAIL on rows that gave no value. The Makefile is back to 6 cores for the macro, as in the run above, and the run of 60 minutes stands as the measure of the CI time.
+A further run gave signoff/megaf.toml all 8 cores beside the 2 of the lost-REF cases. With ten runs on eight cores every lock run passed its 30-minute time-out and every wake run its 40 minutes, so that run exited with 1 after 2961 s with SIGNOFF FAIL on rows that gave no value. The Makefile is back to 6 cores for the macro, as in the run above.
+
+## CI run with the copies in their own run
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that records the lock run of runs/copy_run/. The slave and master copies are no longer part of the whole-macro transients. They live in benches/copy_slave.cir and benches/copy_master.cir, which only the copy run of each lock and wake folder adds. Every bench of the macro simulates the unit OTA and the three capacitor arrays extracted, as in the run above.
+
+| Item | Result |
+|---|---|
+| exit status | 0 |
+| wall time | 2209 s (37 minutes) |
+| unit and measurement tests | 224 passed |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3; the planted layout fault substrate_ties_at_ends was caught by the OTA's DRC |
+| lost-REF cases | SIGNOFF PASS for megaf_ref, 7 of 7 items |
+| sign-off verdict | SIGNOFF OPEN for megaf, 17 of 30 spec items passed, every failing item on signoff/pending; both planted faults were caught |
+
+Every row gave the same figure as in the run above, to the digits that the README prints. The five lock runs ended between 743 and 856 s after the start of .ci/run, the three wake runs between 1732 and 2000 s, the refgap run at 950 s and the refstop run at 1414 s. The times are read from the run folders' files. The figures of the README come from this run, and its 37 minutes stand as the measure of the CI time.
