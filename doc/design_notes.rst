@@ -165,7 +165,12 @@ Operating point at ss_cold
    hd3 benches at ss_cold then reach their operating point only through
    ngspice's transient fallback, and each run takes about four times as long.
    The same deck without the integrator converges directly, so the fault
-   lies with the integrator's bias, not with the OTA or the bias cell.
+   lies with the integrator's bias, not with the OTA or the bias cell. The
+   integrator was built again since (Tuning loop below), with
+   its VBN-biased sink now one device instead of two in series. The CI runs
+   of runs/ci.md with every leaf extracted printed no operating point found
+   through the transient fallback at any corner or sample. No run isolated
+   which change removed the fault.
 
 Settling of the cascode lines on wake
    A wake bench run at tt and 125 C, with the sleep shortened to 10 us and

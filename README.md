@@ -96,9 +96,11 @@ At ss_hot that is 15 mV above VDD - 0.2 V.
 
 The 200-sample mismatch runs of `make mc` are in runs/mc/, with a sigma of
 the edge of 1.09% at ss_cold and 0.78% at ss_hot and no sample outside the
-limits. The crossings of `make corners` are recorded in runs/corners/ on an
-earlier circuit, where the quadrature edge at ff, 1.08 V and 125 C falls to
-0.922 MHz.
+limits. The crossings of `make corners` are recorded in runs/corners/ on the
+schematic circuit before the layouts, where the quadrature edge at ff, 1.08 V
+and 125 C falls to 0.922 MHz. The same case on the drawn core, with the unit
+OTA and the capacitor arrays extracted, gives 0.906 MHz (quadrature bench at
+ff_hot with the supply at 1.08 V, runs/corners/).
 
 Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in
