@@ -12,7 +12,7 @@ MC_SAMPLES := 200
 SEQUENCER_VVP := build/seq/megaf_seq.vvp
 SEQUENCER_SMOKE := build/seq/smoke
 
-.PHONY: all typ test unit ladder seq seq-smoke corners mc layout ota-netlist model clean
+.PHONY: all typ test unit ladder seq seq-smoke corners mc layout ota-netlist model figures clean
 
 all: seq
 
@@ -98,9 +98,18 @@ ota-netlist: layout
 	$(SIGNOFF) extract signoff/ota.toml ota
 	$(PYTHON) layout/join_fingers.py build/extracted/ota.spice --schematic cells/ota.spice --cell ota --out build/layout/ota.spice
 
-model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# model
+# The Python model fitted from block runs at every corner, its yield and its
+# edge against the transistors' quadrature edge
+model: ota-netlist
+	$(SIGNOFF) sim $(CONFIG) model
+
+# datasheet curves
+# The locked response, the wake transient and the mismatch histogram, drawn
+# from a sign-off run's values and its benches' data files
+RUN ?= build/signoff/megaf
+figures:
+	$(PYTHON) doc/figures/plot_datasheet.py $(RUN) --out doc/figures
 
 clean:
 	rm -rf build

@@ -22,6 +22,11 @@ echo "dc_gain_db = $&dc_gain_db"
 echo "ripple_db = $&ripple_db"
 echo "atten_5mhz_db = $&atten_5mhz_db"
 set edge_text = "$&edge_hz"
+
+* response for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt gain_db
 .endc
 
 .end

@@ -89,6 +89,14 @@ let output_error_mv = abs(output_ready - output_locked) * 1e3
 let output_locked_mv = output_locked * 1e3
 echo "output_locked_mv = $&output_locked_mv"
 echo "output_error_mv = $&output_error_mv"
+
+* waveforms for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+let ready_v = v(ready)
+let en_v = v(en)
+let vtune_v = v(xmegaf.vtune)
+wrdata wake.txt output en_v ready_v vtune_v
 .endc
 
 .end

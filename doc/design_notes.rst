@@ -549,3 +549,15 @@ Shared bias in the cmfb bench
    of their own. The schematic's margin at the typical corner moved from
    62.1 to 65.7 degrees, since the common-mode units' bias now serves six
    units instead of sixteen.
+
+Model block runs on the bias's VCM
+   The model's unit fixtures first held the unit's ports on sources
+   referenced to the bias's VCM output. The held outputs then sank the
+   unit's DC imbalance into VCM, a few tens of nA, which moved VCM by up to
+   4 mV between runs. A Vth step of 1 mV on a PMOS load, which cannot change
+   the differential Gm into held outputs, seemed to change it by 1.1%, and
+   the model's edge sigma at tt came to 1.75% against 0.94% in the
+   quadrature bench's 30 mismatch samples (``signoff sim`` of both benches
+   at tt). The fixtures now hang on an ideal copy of VCM, the PMOS steps
+   move Gm by under 0.001%, and the model's sigma at tt is 0.96% in the
+   same run.

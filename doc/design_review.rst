@@ -26,8 +26,9 @@ First review
      - The input pair and the loads are cascoded with long channels, and the
        ladder capacitors and Cm are sized with the measured node loading.
      - cmfb bench prints ``gm_rout_low`` and ``gm_rout_high`` at the window
-       ends. Rows edge and mismatch_edge at every corner. Gm Rout stays under
-       200 at the hot corners and is listed as open.
+       ends. Rows edge and mismatch_edge at every corner, and row model_edge,
+       whose model takes each unit's output conductance from its block run.
+       Gm Rout stays under 200 at the hot corners and is listed as open.
    * - F2
      - A master section made of a single OTA fed back to its own input is a
        conductance, so the detector sees the square wave at any Vtune.
@@ -50,14 +51,19 @@ First review
      - refdet flags a gap of more than 3 us. Its ref_ok opens the hold switch
        and lowers READY through kit gates, and it resets the sequencer so that
        the return of REF takes the cold path.
-     - refdet block bench, sequencer smoke run with REF stopped awake, and
-       the refstop bench, which stops REF for 20 us in the whole macro (rows
-       refstop_ready_low, refstop_cold_path and refstop_edge).
+     - refdet block bench, the sequencer bench with ref_ok low in every
+       state with REF running and with REF stopped (row sequencer_bench),
+       sequencer smoke run with REF stopped awake, and the refstop bench,
+       which stops REF for 20 us in the whole macro (rows refstop_ready_low,
+       refstop_cold_path and refstop_edge).
    * - F5
      - A wake allowed after 1024 sleeping cycles meets a 10% Vtune droop.
      - medium
      - Hold limit of 128 cycles, sleep count kept over short wakes.
-     - rows wake_edge and wake_ready. Sequencer smoke run.
+     - rows wake_edge and wake_ready. The sequencer bench's hold-limit cases
+       at 127, 128 and 129 cycles asleep and its repeated sleeps (row
+       sequencer_bench, planted fault hold_limit_one_late). Sequencer smoke
+       run.
    * - F6
      - The rated 1 pF load on each output moves the edge to 0.966 MHz when
        C3 ignores it.
@@ -71,8 +77,9 @@ First review
      - medium
      - About 690 um2 per integrator input device and A0 of at least 2000 over
        the window.
-     - integrator block bench prints A0 at three output levels. The model's
-       residual tuning error is not built yet.
+     - integrator block bench prints A0 at three output levels. The model
+       bench prints the residual tuning error that the integrator's offset
+       and gain give at each corner's lock (``model.residual_error_pct``).
    * - F8
      - At ss_cold the tails sag to 0.06 V on the negative signal peak.
      - medium
@@ -84,7 +91,7 @@ First review
        wake.
      - medium
      - Totals corrected and kept apart.
-     - rows model_yield and wake_edge.
+     - rows model_yield, mismatch_edge and wake_edge.
    * - F10
      - At an OTA noise factor near 5 the output noise is about 160 uVrms at
        ff_hot.
@@ -124,7 +131,9 @@ Second review
      - high
      - Cm is sized with the filter and the integrator gates in place, and the
        quadrature bench carries the same load.
-     - quadrature bench. The model's term for the load is not built yet.
+     - quadrature bench. The model takes the detector and integrator load
+       on the master's second section from its own block run, and its edge
+       agrees with the transistors' (row model_edge).
    * - R4
      - REF stops together with EN, and the sequencer never reaches sleep.
      - high
@@ -138,9 +147,11 @@ Second review
      - medium
      - The sleep count is halved for every 10 cycles run with the hold switch
        closed.
-     - The Icarus timing test of tests/test_sequencer.py, with two 100 us
-       sleeps and a 45 us wake between them. The self-checking bench around
-       a reference model is not built yet.
+     - The sequencer bench around a reference model, with two 100 us sleeps
+       and a 45 us wake between them, which take the wake path, and a 100 us
+       sleep, a 20 us wake and a 40 us sleep, which take the cold path (row
+       sequencer_bench). The Icarus timing test of
+       tests/test_sequencer.py.
 
 Review of the first circuit
 ---------------------------

@@ -155,8 +155,10 @@ make typ     # the whole macro at the typical corner: cold start, lock and the l
 make test    # unit tests, the drawn leaves' configurations, then signoff/megaf_ref.toml and signoff/megaf.toml side by side
 ```
 
-The project needs ngspice, Icarus Verilog, Python 3 with pytest, the IHP
-SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off tool that judges
+The project needs ngspice, Icarus Verilog, OpenROAD, Yosys and KLayout with
+the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, NumPy,
+the klayout module and matplotlib, the IHP SG13G2 kit under `PDK_ROOT`, and
+`signoff`, the sign-off tool that judges
 the design against the locked rows of the specification. The last line of
 `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which CI
@@ -174,7 +176,8 @@ source and runs `make test`.
 | `make mc` | 200 fixed-seed samples of the quadrature bench at ss_cold and ss_hot, with the sigma and the worst sample of the edge recorded in runs/mc/ |
 | `make layout` | the unit OTA and the slave's capacitor arrays cap_c1, cap_c2 and cap_c3 drawn with the kit's PCells into build/layout/, each checked by `signoff run signoff/CELL.toml` |
 | `make ota-netlist` | the unit OTA's extracted netlist with its fingers joined, build/layout/ota.spice, which the macro's benches simulate; `make typ`, `make test` and `make mc` build it first |
-| `make model` | not built yet, and it exits with an error |
+| `make model` | the Python model fitted from block runs at every corner, with its edge against the transistors' quadrature edge and its yield over 200 mismatch samples, through `signoff sim` |
+| `make figures` | the datasheet's curves in doc/figures/ from a sign-off run, `RUN=build/signoff/megaf` by default |
 
 ## Repository
 
@@ -183,9 +186,10 @@ source and runs `make test`.
 | cells | one SPICE subcircuit per block, hand-written except the capacitor arrays that cells/capacitors.py writes, and the top level `megaf` |
 | layout | the klayout.db script that draws the leaf layouts, the own rule checks and the script that joins the OTA's extracted fingers |
 | rtl | the wake-up sequencer in SystemVerilog |
-| benches | ngspice decks, one per row group, the slave copy's run, the crossings configuration and the mismatch summary |
-| model | the ladder program |
+| flow | the stock OpenROAD flow's configuration, constraints and script for the sequencer |
+| benches | ngspice decks, one per row group, the slave copy's run, the crossings configuration, the mismatch summary, and the sequencer's self-checking bench around its reference model |
+| model | the ladder program and the Python model of MEGAF with its block decks and command bench |
 | runs | recorded runs: the sign-off tables, and the attempts at rows not yet met |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | unit tests and their cases |
-| doc | the design review, the design notes and pictures of the layouts |
+| doc | the datasheet, the design review, the design notes, the curves with their script and pictures of the layouts |
