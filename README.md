@@ -48,8 +48,11 @@ Every figure below comes from the last CI run of runs/ci.md, the whole of
 `.ci/run` on a clean clone. In every bench of the macro the unit OTA and the
 capacitor arrays cap_c1, cap_c2 and cap_c3 are simulated from their
 extracted layouts, and every other block from its schematic. The rules rows
-come from the drawn layouts themselves. No figure comes from the model yet.
-The margin is the distance from the worst figure to its limit.
+come from the drawn layouts themselves, the model rows from the Python model
+fitted to block runs of the extracted OTA and arrays, and the logic rows from
+Icarus and the stock OpenROAD flow. doc/datasheet.rst gives the same results
+with the model's figures at each corner and the curves. The margin is the
+distance from the worst figure to its limit.
 
 | Row | Limit | Worst figure | At | Margin | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -65,11 +68,15 @@ The margin is the distance from the worst figure to its limit.
 | wake_ready | at most 10 us | 6.5 us | ss_hot, 125 C | 3.5 us | wake | met |
 | sleep_current (stretch) | at most 1 uA | 1.49 uA | ff_hot, 125 C | | wake | missed |
 | mismatch_edge | 0.94 to 1.06 MHz | 1.051 MHz | ss_cold, sample 12 of 30 | 0.9% | quadrature | met |
-| model_edge, model_yield | | | | | model | not built |
+| model_edge | within 2% | -0.043% | ff_cold | 1.96% | model | met |
+| model_yield | at least 99% | 100% | ss_cold and ss_hot | 1% | model | met |
 | cmfb_stability | at least 45 deg | 61.4 deg | ff_cold | 16.4 deg | cmfb | met |
 | loop_stability | at most 20% | 14.7% | ff_cold | 5.3% | loop | met |
 | bias_startup | at most 3 us | 0.28 us | ss_hot | 2.7 us | bias | met |
-| sequencer_bench, flow rows | | | | | sequencer, flow | not built |
+| sequencer_bench | no failure | 0 | logic | | sequencer | met |
+| flow_setup | at least 0 ns | 9.363 ns | slow and fast | 9.363 ns | flow | met |
+| flow_hold | at least 0 ns | 0.130 ns | fast | 0.130 ns | flow | met |
+| flow_violations | none | 0 | routed sequencer | | flow | met |
 | refstop_ready_low (project) | at most 3 us | 2.2 us | tt | 0.8 us | refstop | met |
 | refstop_cold_path (project) | 120 to 150 us | 130.0 us | tt | 10 us | refstop | met |
 | refstop_edge (project) | 0.94 to 1.06 MHz | 0.986 MHz | tt | 4.9% | refstop | met |
@@ -96,11 +103,21 @@ At ss_hot that is 15 mV above VDD - 0.2 V.
 
 The 200-sample mismatch runs of `make mc` are in runs/mc/, with a sigma of
 the edge of 1.09% at ss_cold and 0.78% at ss_hot and no sample outside the
-limits. The crossings of `make corners` are recorded in runs/corners/ on the
+limits. In the CI run the model's 200 samples give 0.88% at ss_cold and
+0.61% at ss_hot, against 1.03% and 0.60% over the quadrature bench's 30
+samples at the same corners. The crossings of `make corners` are recorded in runs/corners/ on the
 schematic circuit before the layouts, where the quadrature edge at ff, 1.08 V
 and 125 C falls to 0.922 MHz. The same case on the drawn core, with the unit
 OTA and the capacitor arrays extracted, gives 0.906 MHz (quadrature bench at
 ff_hot with the supply at 1.08 V, runs/corners/).
+
+The four planted faults of signoff/megaf.toml were each caught in the CI
+run. The collapsed VBCN of cascode_buffer_length withholds the CMFB margin,
+the substrate ties of substrate_ties_at_ends raise the LU.b distance to
+37.4 um, the C1 array on the slave's output node of slave_output_array
+moves the transistors' edge 2.7% to 3.0% from the model's at every corner,
+and the late hold limit of hold_limit_one_late gives 501 failures in the
+sequencer bench.
 
 Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in

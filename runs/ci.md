@@ -58,3 +58,18 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | sign-off verdict | SIGNOFF OPEN for megaf, 17 of 30 spec items passed, every failing item on signoff/pending; both planted faults were caught |
 
 Every row gave the same figure as in the run above, to the digits that the README prints. The five lock runs ended between 743 and 856 s after the start of .ci/run, the three wake runs between 1732 and 2000 s, the refgap run at 950 s and the refstop run at 1414 s. The times are read from the run folders' files. The figures of the README come from this run, and its 37 minutes stand as the measure of the CI time.
+
+## CI run with the model, the sequencer bench and the flow
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that adds the Python model with its command bench, the sequencer's self-checking bench, the stock flow on the sequencer and their two planted faults. Every bench of the macro simulates the unit OTA and the three capacitor arrays extracted, as in the run above.
+
+| Item | Result |
+|---|---|
+| exit status | 0 |
+| wall time | 2553 s (43 minutes) |
+| unit and measurement tests | 308 passed |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3; the planted layout fault substrate_ties_at_ends was caught by the OTA's DRC |
+| lost-REF cases | SIGNOFF PASS for megaf_ref, 7 of 7 items |
+| sign-off verdict | SIGNOFF OPEN for megaf, 23 of 30 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
+
+The rows met before gave the same figures as in the run above, to the digits that the README prints. The new rows model_edge, model_yield, sequencer_bench, flow_setup, flow_hold and flow_violations were met. The five lock runs ended between 683 and 796 s after the start of .ci/run, the five model runs between 1527 and 1633 s, the three wake runs between 1420 and 1636 s, the sequencer bench at 1744 s and the flow at 1849 s. The spec check took 1836 s, and the four planted faults then took 634 s, most of it the model bench at five corners under the fault slave_output_array. The times are read from the run folders' files. The figures of the README and the datasheet come from this run.
