@@ -150,27 +150,6 @@ def bench_body(bench_text):
     return "\n".join(kept)
 
 
-def transistor_circuit(bench_text):
-    """The circuit of the quadrature bench, without its title, includes and control."""
-    lines = bench_text.splitlines()[1:]
-    kept = []
-    inside = False
-    for line in lines:
-        lowered = line.strip().lower()
-        if lowered.startswith(".control"):
-            inside = True
-            continue
-        if lowered.startswith(".endc"):
-            inside = False
-            continue
-        if inside or lowered.startswith(".include") or lowered == ".end":
-            continue
-        kept.append(line)
-    if inside:
-        raise BlockRunError("the quadrature bench's control block has no end")
-    return "\n".join(kept)
-
-
 class Runner:
     """Writes the block decks in one folder and runs each in its own ngspice."""
 
@@ -296,7 +275,6 @@ def unit_grid(runner, vdd):
             f"alter vtune dc = {vtune}",
             "op",
             "let level = (v(selfp) + v(selfn)) / 2 - v(vcm)",
-            f"echo \"level_{index} = $&level\"",
             "set level_text = \"$&level\"",
             "setplot const",
             "let level_value = $level_text",
@@ -306,15 +284,11 @@ def unit_grid(runner, vdd):
             f"wrdata grid_{index}.txt {' '.join(ADMITTANCE_COLUMNS[1:])}",
             "destroy all",
         ]
-    text = runner.run("unit_grid", body, "\n".join(steps))
-    levels = figures(text, [f"level_{index}" for index in range(len(points))], "unit_grid")
-    columns = {field: [] for field in ("gm", "tau", "go", "cout", "cin", "cfb", "level")}
-    for index, vtune in enumerate(points):
-        rows = runner.table(f"grid_{index}.txt", ADMITTANCE_COLUMNS)
-        parameters = fit_unit(rows)
-        for field, value in parameters.items():
+    runner.run("unit_grid", body, "\n".join(steps))
+    columns = {field: [] for field in ("gm", "tau", "go", "cout", "cin", "cfb")}
+    for index in range(len(points)):
+        for field, value in fit_unit(runner.table(f"grid_{index}.txt", ADMITTANCE_COLUMNS)).items():
             columns[field].append(value)
-        columns["level"].append(levels[f"level_{index}"])
     return points, columns
 
 
@@ -467,45 +441,10 @@ def integrator(runner, vtune):
 
 
 def transistor_quadrature(runner, bench_text):
-    """Master bisected to the detector null and the slave's edge, all as transistors."""
-    body = transistor_circuit(bench_text)
-    control = "\n".join([
-        "let low = 0.3",
-        "let high = 1.25",
-        "repeat 18",
-        "  setplot const",
-        "  let middle = (low + high) / 2",
-        "  alter vtune dc = $&middle",
-        "  ac lin 5 1e6 9e6",
-        "  let master = (v(mop) - v(mon)) / (v(drp) - v(drn))",
-        "  let null_sum = real(master[0]) + real(master[1]) / 9 + real(master[2]) / 25 + real(master[3]) / 49 + real(master[4]) / 81",
-        "  set null_text = \"$&null_sum\"",
-        "  setplot const",
-        "  let detector = $null_text",
-        "  if detector > 0",
-        "    let high = middle",
-        "  else",
-        "    let low = middle",
-        "  end",
-        "  destroy all",
-        "end",
-        "setplot const",
-        "let vtune_quadrature = (low + high) / 2",
-        "alter vtune dc = $&vtune_quadrature",
-        "echo \"transistor_vtune_v = $&vtune_quadrature\"",
-        "ac dec 400 1e3 2e7",
-        "let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
-        "meas ac dc_gain_db find gain_db at=1e3",
-        "let threshold = dc_gain_db - 0.5",
-        "meas ac edge_hz when gain_db=threshold fall=last",
-        "let edge_mhz = edge_hz / 1e6",
-        "echo \"transistor_edge_mhz = $&edge_mhz\"",
-        "noise v(outp,outn) vin_p dec 20 10 1e6",
-        "let noise_uvrms = onoise_total * 1e6",
-        "echo \"transistor_noise_uvrms = $&noise_uvrms\"",
-    ])
-    text = runner.run("transistor_quadrature", body, control)
-    return figures(text, ["transistor_vtune_v", "transistor_edge_mhz", "transistor_noise_uvrms"], "transistor_quadrature")
+    """The quadrature bench's own deck: master bisected to the detector null, slave edge and noise."""
+    text = runner.run("transistor_quadrature", bench_body(bench_text))
+    found = figures(text, ["vtune_v", "edge_mhz", "noise_uvrms"], "transistor_quadrature")
+    return {f"transistor_{name}": value for name, value in found.items()}
 
 
 def transistor_hd3(runner, bench_text):

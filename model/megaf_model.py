@@ -98,7 +98,7 @@ class UnitTable:
         return Unit(**values)
 
 
-def node_matrix(units, wiring, nodes, node_admittance, omega, scales=None):
+def node_matrix(unit, wiring, nodes, node_admittance, omega, scales=None):
     """Nodal admittance matrices of a ladder and the columns of its driven node.
 
     Row k is Kirchhoff's current law at node k's p side, for each omega of an
@@ -109,7 +109,6 @@ def node_matrix(units, wiring, nodes, node_admittance, omega, scales=None):
     size = nodes + 1
     full = np.zeros((len(omega), size, size), dtype=complex)
     for index, (name, node_in, sign_in, node_out, sign_out) in enumerate(wiring):
-        unit = units[name] if isinstance(units, dict) else units
         scale = 1.0 if scales is None else scales[index]
         full[:, node_out, node_in] -= sign_in * sign_out * unit.y21(omega, scale)
         full[:, node_out, node_out] += unit.y22(omega)
@@ -120,10 +119,10 @@ def node_matrix(units, wiring, nodes, node_admittance, omega, scales=None):
     return full[:, 1:, 1:], full[:, 1:, 0]
 
 
-def response(units, wiring, nodes, node_admittance, frequencies, scales=None):
+def response(unit, wiring, nodes, node_admittance, frequencies, scales=None):
     """Gain from the driven node to every node, one row a frequency."""
     omega = 2 * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
-    matrix, drive = node_matrix(units, wiring, nodes, node_admittance, omega, scales)
+    matrix, drive = node_matrix(unit, wiring, nodes, node_admittance, omega, scales)
     return np.linalg.solve(matrix, -drive[..., None])[..., 0]
 
 

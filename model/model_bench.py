@@ -29,7 +29,7 @@ def environment(name):
     return value
 
 
-def capacitance_loads(drive, rows, slave_wires, master_wires, scales=None):
+def capacitance_loads(rows, slave_wires, master_wires, scales=None):
     """Own admittance of each slave and master node, from the loads run and the wire estimates.
 
     A grounded capacitance on each side counts half, and the two sides' are
@@ -151,10 +151,10 @@ def main():
 
     # unit against Vtune
     points, columns = block_runs.unit_grid(runner, vdd)
-    table = UnitTable(points, **{field: columns[field] for field in UnitTable.FIELDS})
+    table = UnitTable(points, **columns)
 
     def build_macro(capacitor_scales=None):
-        slave_loads, master_loads = capacitance_loads(drive_volts, load_rows, slave_wires, master_wires, capacitor_scales)
+        slave_loads, master_loads = capacitance_loads(load_rows, slave_wires, master_wires, capacitor_scales)
         return Macro(table, slave_loads, master_loads, SLAVE_FREQUENCIES)
 
     macro = build_macro()
@@ -180,8 +180,8 @@ def main():
     sigmas = device_sigmas(devices, coefficients)
     area = coefficients[("cmim", "area")]
     cap_sigmas = {name: array_sigma(block_runs.cmim_units(netlist, "cap_" + name), area) for name in ("c1", "c2", "c3")}
-    for name, instance in (("cm1", "xcm1a"), ("cm2", "xcm2a")):
-        side = float(block_runs.instance_size(master_text, instance, "the master")[:-1]) * 1e-6
+    for name, size in (("cm1", cm1_size), ("cm2", cm2_size)):
+        side = float(size[:-1]) * 1e-6
         cap_sigmas[name] = array_sigma([(side, side), (side, side)], area)
     sensitivity = sensitivities(values, devices)
     edges = sample_edges(build_macro, sensitivity, names, sigmas, cap_sigmas, SAMPLES, SEED)

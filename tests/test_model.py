@@ -340,9 +340,5 @@ def test_bench_body_keeps_the_circuit_and_control():
     text = "title\n.include ../cells/ota.spice\nvvdd VDD 0 1.2\n.control\nop\n.endc\n.end\n"
     body = block_runs.bench_body(text)
     assert body.splitlines() == ["vvdd VDD 0 1.2", ".control", "op", ".endc"]
-    circuit = block_runs.transistor_circuit(text)
-    assert circuit.splitlines() == ["vvdd VDD 0 1.2"]
     with pytest.raises(BlockRunError):
         block_runs.bench_body("title\nvvdd VDD 0 1.2\n.end\n")
-    with pytest.raises(BlockRunError):
-        block_runs.transistor_circuit("title\nvvdd VDD 0 1.2\n.control\nop\n.end\n")
