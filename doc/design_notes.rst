@@ -121,6 +121,43 @@ Random common-mode offset
    shows as common-mode offset. The edge still holds within 0.98 to 1.04 MHz
    in every sample.
 
+Gain-boosted cascodes at the hot corners
+   A boosted unit with a 16u/1u pair, a 10u/0.5u NMOS cascode and a
+   five-transistor booster of 0.4 uA a side gave Gm Rout of 49 at ff_hot
+   and 32 at ff, 1.08 V, 125 C against 400 (cmfb bench, schematic). At
+   ff_hot the booster's input device on the pair drain ran in triode, so
+   the booster's gain was 10, and the fixed PMOS loads stood near triode on
+   their flat 0.2 V. A narrow and long booster input, a wider cascode, a
+   PTAT drop under the loads and a longer PMOS cascode raised it to 373 at
+   ff_hot and 213 at 1.08 V, still short, because the pair and the NMOS
+   cascode share the pair's Vgs of about 0.24 V there. With the translinear
+   tail law the ff_hot tails reach 20 uA and Gm Rout falls to 163, and at
+   1.08 V the fixed loads run in triode. Wider loads lift it to 407 at
+   ff_hot but cut the CMFB margin to 29.7 degrees. The unit as built keeps
+   its unboosted cascodes. The attempts, their sizes and figures are in
+   runs/attempts/gm_rout.md, with the circuit and drawing of the last one
+   kept as patches beside it.
+
+Excess delay of a pair out of saturation
+   The boosted units lagged 0.9 to 2.1 ns at 1 MHz, though their boosters
+   held the pair drains. A copy of the unit with a probe in the pair drain
+   put the lag in the pair itself: with 0.105 V across a pair whose
+   saturation voltage is 0.17 V at ff_hot, its gate-drain capacitance is a
+   large part of its channel's, and that capacitance over the unit's G of
+   12.5 uS is the lag. Giving the pair 0.15 V brings the lag under 0.5 ns at
+   ff_hot but takes the room from the cascode, so the delay and Gm Rout
+   bounds trade against each other within the pair's Vgs
+   (runs/attempts/excess_delay.md).
+
+Booster loop margin from a single-sided test current
+   The booster loop's margin was read from two units that take a small test
+   current into one side, at the cascode gate in one and at the pair drain
+   in the other. Part of that current is common mode, and on the drawn unit
+   the reading stayed within a few dB of 0 dB from 0.1 to 3 MHz, with its
+   crossing moving from 0.02 to 2.6 MHz on small changes. The transconductance
+   into held outputs showed at most 2% of peaking at ff_cold and tt. The
+   margin is to be read with a differential test current.
+
 Bias
 ----
 
@@ -200,6 +237,20 @@ Offset of the cascode buffer
    buffer tail's. VBCN then sits within 3.5 mV of its reference at every
    corner, and the lines settle within 5 mV after 3.11 us at ss_hot, where
    VBCP is the slowest, so the bias_lines row is still missed there.
+
+Tail law from a translinear loop
+   A loop of weakly inverted NMOS that gives PTAT squared over the Vgs/R
+   current, with no difference of currents, first spread 1.44 times from
+   ss_cold to ff_cold in its PTAT input alone, because the beta
+   multiplier's M2 read the kit's drain-induced barrier lowering as
+   current. Cascodes that hold the multiplier's drains level bring that
+   spread to 1.28, near rppd's 1.22. The law then gives 2.47 uA at ss_cold,
+   6.58 uA at tt and 20.4 uA at ff_hot (bias bench), a rise of 2.53 times
+   from ff_cold to ss_hot against the 3.1 asked for and a pair gm ratio of
+   1.22 against 1.4. The Vgs/R current carries the Vth corner as well as
+   rppd, so the fast corners run 1.8 times above the slow ones at each
+   temperature. The bias as built keeps its subtracted law
+   (runs/attempts/pair_gm_ratio.md).
 
 Tuning loop
 -----------

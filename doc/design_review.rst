@@ -297,20 +297,24 @@ edge error into its causes is in the circuit so far.
      - A gain-boosted NMOS cascode with Gm Rout of at least 400 at both
        window ends.
      - cmfb bench prints ``gm_rout_low`` and ``gm_rout_high``, and the rows
-       edge and wake_edge. The boosted cascode and the row on the quadrature
-       bench at ff, 1.08 V, 125 C are not built yet.
+       edge, wake_edge and edge_low_supply (quadrature bench at ff_hot with
+       the supply at 1.08 V). The boosted cascode is not built yet, and the
+       boosted units tried on the schematic are in runs/attempts/gm_rout.md.
    * - D2
      - The tail law starves ss_cold (2.3 uA), where the square drive
        compresses the master's Gm and the loop locks about 1.9% high.
      - high
      - Tails from a translinear loop with no subtraction.
      - bias bench prints ``tail_ua``, and the rows residual_error and
-       cm_hd3. The new tail is not built yet.
+       cm_hd3. The new tail is not built yet, and the translinear law tried
+       on the schematic is in runs/attempts/pair_gm_ratio.md.
    * - D3
      - The pair-cascode node gives 2 to 3 ns of excess delay at ss_cold.
      - high
      - The small boosted cascode and the larger cold tail, at most 0.5 ns.
-     - The cmfb bench's excess delay is not built yet.
+     - The cmfb bench's excess delay is not built yet for the unit as
+       built. The boosted units tried on the schematic and their delays are
+       in runs/attempts/excess_delay.md.
    * - D4
      - The ripple filter loads the master's second section by 6.7% of G,
        and extraction loads the slave's first node twice as much as the
@@ -352,7 +356,8 @@ Review of the revision for tracking
      - high
      - A pair of about 16u/1u and a tail rising about 3.1 times.
      - Not built yet. The review row pair_gm_ratio in ``signoff/pending``
-       holds today's figure.
+       holds today's figure, and the law tried on the schematic is in
+       runs/attempts/pair_gm_ratio.md.
    * - T3
      - A parked integrator output on an undriven Vpreset shares charge into
        Ctune when the hold closes.

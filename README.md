@@ -58,6 +58,7 @@ distance from the worst figure to its limit.
 |---|---|---|---|---|---|---|
 | edge_tt | 0.94 to 1.06 MHz | 0.984 MHz | tt | 4.4% | lock | met |
 | edge | 0.94 to 1.06 MHz | 0.936 MHz (highest 1.059 at ss_cold) | ff_hot | | lock | missed |
+| edge_low_supply (project) | 0.94 to 1.06 MHz | 0.906 MHz | ff_hot, 1.08 V | | quadrature | missed |
 | ripple | at most 1.0 dB | 0.76 dB | ss_cold | 0.24 dB | lock | met |
 | attenuation | at least 38 dB | 44.1 dB | ss_cold | 6.1 dB | lock | met |
 | cold_start | at most 150 us | 128.5 us | tt | 21.5 us | lock | met |
@@ -107,9 +108,8 @@ limits. In the CI run the model's 200 samples give 0.88% at ss_cold and
 0.61% at ss_hot, against 1.03% and 0.60% over the quadrature bench's 30
 samples at the same corners. The crossings of `make corners` are recorded in runs/corners/ on the
 schematic circuit before the layouts, where the quadrature edge at ff, 1.08 V
-and 125 C falls to 0.922 MHz. The same case on the drawn core, with the unit
-OTA and the capacitor arrays extracted, gives 0.906 MHz (quadrature bench at
-ff_hot with the supply at 1.08 V, runs/corners/).
+and 125 C falls to 0.922 MHz. That case is now the row edge_low_supply on the
+drawn core.
 
 The four planted faults of signoff/megaf.toml were each caught in the CI
 run. The collapsed VBCN of cascode_buffer_length withholds the CMFB margin,
@@ -121,9 +121,13 @@ sequencer bench.
 
 Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in
-runs/attempts/. The edge rows are missed at ff_hot since the OTA's
-extracted wiring loads the slave's first node more than the master's nodes
-(runs/ota_in_macro.md and doc/design_notes.rst).
+runs/attempts/. The edge rows are missed at ff_hot, where the unit's Gm Rout of 44 to 56
+pulls the edge down and the OTA's extracted wiring loads the slave's first
+node more than the master's nodes (runs/ota_in_macro.md), and at ss_cold,
+where the loop's residual of +2.8% pushes it up. Gain-boosted unit OTAs and
+a translinear tail law of the revised plan were tried on the schematic and
+are not built yet, since none met the unit's Gm Rout at the hot corners
+(runs/attempts/gm_rout.md, excess_delay.md and pair_gm_ratio.md).
 
 ## Layout
 
