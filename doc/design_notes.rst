@@ -133,7 +133,9 @@ Gain-boosted cascodes at the hot corners
    cascode share the pair's Vgs of about 0.24 V there. With the translinear
    tail law the ff_hot tails reach 20 uA and Gm Rout falls to 163, and at
    1.08 V the fixed loads run in triode. Wider loads lift it to 407 at
-   ff_hot but cut the CMFB margin to 29.7 degrees. The unit as built keeps
+   ff_hot but cut the CMFB margin to 29.7 degrees. At ss_hot and 1.08 V the
+   PMOS load and cascode share about 0.52 V and each needs about 0.24 V, so
+   Gm Rout there stays near 115 whatever the tails. The unit as built keeps
    its unboosted cascodes. The attempts, their sizes and figures are in
    runs/attempts/gm_rout.md, with the circuit and drawing of the last one
    kept as patches beside it.
@@ -249,8 +251,9 @@ Tail law from a translinear loop
    from ff_cold to ss_hot against the 3.1 asked for and a pair gm ratio of
    1.22 against 1.4. The Vgs/R current carries the Vth corner as well as
    rppd, so the fast corners run 1.8 times above the slow ones at each
-   temperature. The bias as built keeps its subtracted law
-   (runs/attempts/pair_gm_ratio.md).
+   temperature. Half the PTAT current added to the denominator gives 2.93
+   uA at ss_cold and 17.0 uA at ff_hot, but a ratio of only 1.03. The bias
+   as built keeps its subtracted law (runs/attempts/pair_gm_ratio.md).
 
 Tuning loop
 -----------

@@ -73,3 +73,18 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | sign-off verdict | SIGNOFF OPEN for megaf, 23 of 30 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
 
 The rows met before gave the same figures as in the run above, to the digits that the README prints. The new rows model_edge, model_yield, sequencer_bench, flow_setup, flow_hold and flow_violations were met. The five lock runs ended between 683 and 796 s after the start of .ci/run, the five model runs between 1527 and 1633 s, the three wake runs between 1420 and 1636 s, the sequencer bench at 1744 s and the flow at 1849 s. The spec check took 1836 s, and the four planted faults then took 634 s, most of it the model bench at five corners under the fault slave_output_array. The times are read from the run folders' files. The figures of the README and the datasheet come from this run.
+
+## CI run with the edge_low_supply row
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that adds the project row edge_low_supply (quadrature bench at ff_hot with the supply at 1.08 V) and the records of the gain-boosted unit OTAs and the translinear tail law tried on the schematic (runs/attempts/gm_rout.md, excess_delay.md, pair_gm_ratio.md and edge_low_supply.md). The circuit is the one of the run above. For part of the run one single-threaded design simulation shared the 8 cores with it.
+
+| Item | Result |
+|---|---|
+| exit status | 0 |
+| wall time | 2704 s (45 minutes) |
+| unit and measurement tests | 308 passed |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3; the planted layout fault substrate_ties_at_ends was caught by the OTA's DRC |
+| lost-REF cases | SIGNOFF PASS for megaf_ref, 7 of 7 items |
+| sign-off verdict | SIGNOFF OPEN for megaf, 23 of 31 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
+
+Every row of the run above gave the same figure, to the digits that the README prints. The new row edge_low_supply gave 0.906 MHz, missed and listed in signoff/pending. The five lock runs ended between 719 and 825 s after the start of .ci/run, the three wake runs between 1510 and 1752 s and the five model runs between 1611 and 1719 s. The spec check took 1944 s and the four planted faults then took 674 s. The times are read from the run folders' files.

@@ -11,6 +11,7 @@ Every attempt below is a gain-boosted unit OTA on the schematic, simulated with 
 | 3 | VCM replica at the new pair's density, pair drain reference from PTAT and Vgs currents (pair Vds 0.12 to 0.15 V), load drop PTAT (0.20 V of Vsd at ss_cold, 0.39 V at ff_hot), PMOS cascode 12u/1.5u, NMOS cascode 20u/0.5u, booster inputs 1u/4u, mirror 1u/3u, tail 2u/2u on VBP | 1960, 3586 | 16985, 10216 | 343, 751 | 4570, 7207 | 373, 439 | 213, 296 | the pair and the NMOS cascode share the pair's Vgs of about 0.24 V at ff_hot, so the cascode keeps 0.07 V against a saturation voltage of 0.16 V and the booster's 20 of gain carries the whole of the NMOS half |
 | 4 | attempt 3 with the tails from the translinear law (2.47 uA at ss_cold to 20.4 uA at ff_hot, pair_gm_ratio.md) | 1901, 3509 | 3926, 8844 | 76.8, 218 | 7849, 8665 | 163, 280 | 89.7, 135 | the 20 uA tails of ff_hot raise both halves' saturation voltages, and at 1.08 V the fixed loads run in triode (Vsd 0.229 V against 0.302 V) |
 | 4b | attempt 4 with the fixed loads, the PMOS cascodes and every other device on VBP at twice the width | 3126, 4227 | | 218, 549 | | 407, 511 | 208, 303 | the CMFB margin falls to 29.7 degrees at ff_hot and 44.5 degrees at tt; with the CMFB's own devices kept at their width the margin is 44.1 degrees at ff_hot and 50.9 degrees at 1.08 V but Gm Rout at 1.08 V falls to 62.8 for a reason not found |
+| 5 | attempt 4 with the translinear law's denominator summed with half the PTAT current (tails 2.93 uA at ss_cold, 5.17 at ff_cold, 6.87 at tt, 10.5 at ss_hot, 17.0 at ff_hot) | 1701, 3318 | 1412, 6778 | 115, 325 | 5859, 7700 | 303, 420 | 117, 193 | at ss_hot and 1.08 V the PMOS load and cascode share VDD less VCM, 0.52 V, and each needs about 0.24 V at 10.5 uA, so the cascode's gm/gds is 35 and the PMOS half alone has 122 nS; the booster's tail keeps only 0.08 V there |
 
 With the Cm of the master raised by 4.5%, attempt 4 puts the slave's edge with the master at quadrature at 1.012 MHz at tt, 1.031 at ss_cold, 0.991 at ss_hot, 1.005 at ff_cold and 0.978 at ff_hot (quadrature bench, schematic), a spread of 5.3 points against the drawn core's 12.3. At ff_hot with the supply at 1.08 V it falls to 0.864 MHz, below the drawn core's 0.906, and K_t at ff_cold is 7.66 per V.
 
