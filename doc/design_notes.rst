@@ -135,7 +135,8 @@ Gain-boosted cascodes at the hot corners
    1.08 V the fixed loads run in triode. Wider loads lift it to 407 at
    ff_hot but cut the CMFB margin to 29.7 degrees. At ss_hot and 1.08 V the
    PMOS load and cascode share about 0.52 V and each needs about 0.24 V, so
-   Gm Rout there stays near 115 whatever the tails. The unit as built keeps
+   Gm Rout there falls to 115 with tails of 10.5 uA, against 343 with the
+   8.3 uA tails of the bias as built. The unit as built keeps
    its unboosted cascodes. The attempts, their sizes and figures are in
    runs/attempts/gm_rout.md, with the circuit and drawing of the last one
    kept as patches beside it.
