@@ -1,4 +1,4 @@
-MEGAF cmfb bench: common-mode loop of the unit OTA and its Gm Rout at the window ends
+MEGAF cmfb bench: common-mode loop of the unit OTA, its Gm Rout and excess delay at the window ends
 
 .include ../cells/ota.spice
 .include ../cells/bias.spice
@@ -56,16 +56,15 @@ vhigh_heavy_n high_heavy_sn high_heavy_n dc 0 ac 1
 xhigh_heavy_load_p high_heavy_p VSS cap_cmim w=25.77u l=25.77u
 xhigh_heavy_load_n high_heavy_n VSS cap_cmim w=25.77u l=25.77u
 
-* differential gain at the window ends
-* With the outputs open, loaded by the next unit's input, the DC gain is Gm Rout.
-vgain_p gain_source_p VCM_DIFF dc 0 ac 0.5
-vgain_n gain_source_n VCM_DIFF dc 0 ac 0.5 180
-rgain_p gain_source_p gain_in_p 1k
-rgain_n gain_source_n gain_in_n 1k
-xgain_low VDD VSS gain_in_p gain_in_n gain_low_p gain_low_n gain_low_p gain_low_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
-xgain_low_next VDD VSS gain_low_p gain_low_n next_c_p next_c_n next_c_p next_c_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
-xgain_high VDD VSS gain_in_p gain_in_n gain_high_p gain_high_n gain_high_p gain_high_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
-xgain_high_next VDD VSS gain_high_p gain_high_n next_d_p next_d_n next_d_p next_d_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+* output admittance at the window ends
+* Inputs at VCM and the outputs driven differentially, so each drive source
+* carries the unit's output current.
+xyout_low VDD VSS VCM_DIFF VCM_DIFF yout_low_p yout_low_n yout_low_p yout_low_n VTUNE_LOW VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+vyout_low_p yout_low_p VCM_DIFF dc 0 ac 0.5
+vyout_low_n yout_low_n VCM_DIFF dc 0 ac 0.5 180
+xyout_high VDD VSS VCM_DIFF VCM_DIFF yout_high_p yout_high_n yout_high_p yout_high_n VTUNE_HIGH VCM_DIFF VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF ota
+vyout_high_p yout_high_p VCM_DIFF dc 0 ac 0.5
+vyout_high_n yout_high_n VCM_DIFF dc 0 ac 0.5 180
 
 * transconductance against input common mode
 * Units with their outputs held at VCM by fixtures, so each hold source
@@ -140,12 +139,70 @@ if voided = 0
 end
 
 * Gm Rout at the window ends
-let gain_low = mag((v(gain_low_p) - v(gain_low_n)) / (v(gain_in_p) - v(gain_in_n)))
-let gain_high = mag((v(gain_high_p) - v(gain_high_n)) / (v(gain_in_p) - v(gain_in_n)))
-let gm_rout_low = gain_low[0]
-let gm_rout_high = gain_high[0]
-echo "gm_rout_low = $&gm_rout_low"
-echo "gm_rout_high = $&gm_rout_high"
+* G is the short-circuit transconductance of the unit with its input at VCM,
+* and the output conductance the real part of the differential admittance at
+* 1 MHz. A gain-boosted cascode's gain falls above its own bandwidth, and that
+* part can then turn negative, which moves the edge the other way by as much,
+* so Gm Rout is read against its magnitude. Each end starts from zero, and an
+* end whose currents are missing or whose conductance is under 1 fS
+* withholds its figures.
+let gm_rout = 1e12
+let ends_read = 0
+foreach end low high
+  let transconductance = 0
+  let admittance = 0
+  let transconductance = i(vhold_{$end}_middle_p) - i(vhold_{$end}_middle_n)
+  let admittance = i(vyout_{$end}_n) - i(vyout_{$end}_p)
+  let g_real = real(transconductance)
+  let g_imag = imag(transconductance)
+  let y_real = real(admittance)
+  let g_real_1m = 0
+  let g_imag_1m = 0
+  let y_real_1m = 0
+  meas ac g_real_1m find g_real at=1e6
+  meas ac g_imag_1m find g_imag at=1e6
+  meas ac y_real_1m find y_real at=1e6
+  if abs(y_real_1m) > 1e-15
+    let ends_read = ends_read + 1
+    let ratio = sqrt(g_real_1m^2 + g_imag_1m^2) / abs(y_real_1m)
+    let gout_ns = y_real_1m * 1e9
+    echo "gout_ns_$end = $&gout_ns"
+    echo "gm_rout_$end = $&ratio"
+    if ratio < gm_rout
+      let gm_rout = ratio
+    end
+  end
+end
+if ends_read = 2
+  echo "gm_rout = $&gm_rout"
+end
+
+* excess delay at 1 MHz
+* The phase of the unit's transconductance at 1 MHz against its phase at the
+* first point, as a time, and the later of the two ends. Each end starts from
+* zero, so a missing or zero transconductance withholds the figure.
+let delay_ns = -1e6
+let ends_read = 0
+foreach end low high
+  let transconductance = 0
+  let turned = 0
+  let transconductance = i(vhold_{$end}_middle_p) - i(vhold_{$end}_middle_n)
+  let turned = transconductance / transconductance[0]
+  let turn_rad = cph(turned)
+  let turn_1m = 1000
+  meas ac turn_1m find turn_rad at=1e6
+  if turn_1m < 1000
+    let ends_read = ends_read + 1
+    let delay_end = -turn_1m / (2 * pi * 1e6) * 1e9
+    echo "delay_ns_$end = $&delay_end"
+    if delay_end > delay_ns
+      let delay_ns = delay_end
+    end
+  end
+end
+if ends_read = 2
+  echo "delay_ns = $&delay_ns"
+end
 
 * Gm against input common mode
 * The slope is the Gm change over the 10 mV step against the Gm at VCM, and
@@ -171,6 +228,15 @@ foreach end low high
 end
 if ends_read = 2
   echo "gm_cm_pct_per_mv = $&gm_cm_pct_per_mv"
+end
+
+* pair transconductance
+* The gm of one pair device with its input at VCM, from the operating point
+* of the AC run, for the ratio of the slow hot corner to the fast cold one.
+let pair_gm_us = 0
+let pair_gm_us = @n.xgm_low_middle.xm1.nsg13_lv_nmos[gm] * 1e6
+if pair_gm_us > 0
+  echo "pair_gm_us = $&pair_gm_us"
 end
 .endc
 

@@ -296,8 +296,9 @@ edge error into its causes is in the circuit so far.
      - high
      - A gain-boosted NMOS cascode with Gm Rout of at least 400 at both
        window ends.
-     - cmfb bench prints ``gm_rout_low`` and ``gm_rout_high``, and the rows
-       edge, wake_edge and edge_low_supply (quadrature bench at ff_hot with
+     - cmfb bench prints ``gm_rout_low`` and ``gm_rout_high`` at 1 MHz, the
+       rows gm_rout and gm_rout_low_supply, and the rows edge, wake_edge and
+       edge_low_supply (quadrature bench at ff_hot with
        the supply at 1.08 V). The boosted cascode is not built yet, and the
        boosted units tried on the schematic are in runs/attempts/gm_rout.md.
    * - D2
@@ -312,9 +313,9 @@ edge error into its causes is in the circuit so far.
      - The pair-cascode node gives 2 to 3 ns of excess delay at ss_cold.
      - high
      - The small boosted cascode and the larger cold tail, at most 0.5 ns.
-     - The cmfb bench's excess delay is not built yet for the unit as
-       built. The boosted units tried on the schematic and their delays are
-       in runs/attempts/excess_delay.md.
+     - cmfb bench prints ``delay_ns``, the row excess_delay. The boosted
+       units tried on the schematic and their delays are in
+       runs/attempts/excess_delay.md.
    * - D4
      - The ripple filter loads the master's second section by 6.7% of G,
        and extraction loads the slave's first node twice as much as the

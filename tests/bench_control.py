@@ -15,6 +15,15 @@ class MeasurementError(Exception):
     pass
 
 
+def kit_start_up(folder):
+    # The kit's models load as its own start-up file loads them, from the run's folder.
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (kit / "osdi" / "psp103.osdi").exists():
+        raise MeasurementError(f"the kit's models are not installed under {kit}")
+    lines = [f"setcs sourcepath = ( {kit / 'models'} )", f"osdi '{kit / 'osdi' / 'psp103.osdi'}'"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 def control_lines(deck):
     lines = (BENCHES / deck).read_text().splitlines()
     starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]

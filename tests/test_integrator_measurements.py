@@ -1,10 +1,8 @@
 import math
-import os
-import pathlib
 
 import pytest
 
-from bench_control import MeasurementError, group, preamble, run
+from bench_control import MeasurementError, group, kit_start_up, preamble, run
 
 DECK = "integrator.sp"
 CAPACITANCE = 40e-12
@@ -21,15 +19,6 @@ def gain_control():
 
 def hold_control():
     return preamble(DECK) + group(DECK, "targets from the supply") + group(DECK, "leakage with the bias off")
-
-
-def kit_start_up(folder):
-    # The kit's models load as its own start-up file loads them, from the run's folder.
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (kit / "osdi" / "psp103.osdi").exists():
-        pytest.skip("the kit's models are not installed")
-    lines = [f"setcs sourcepath = ( {kit / 'models'} )", f"osdi '{kit / 'osdi' / 'psp103.osdi'}'"]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def linear(**changes):

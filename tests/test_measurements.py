@@ -1,5 +1,7 @@
 import math
+import pathlib
 import sys
+import tempfile
 
 import pytest
 
@@ -229,10 +231,118 @@ def test_loop_without_crossover_voids_the_margin(position):
         figures["pm_deg"]
 
 
-def test_gm_rout_at_the_window_ends():
-    figures = run(["gain_stages.sp"], ["ac dec 50 1 1e10"] + group("cmfb.sp", "Gm Rout at the window ends"))
+# Gm Rout at the window ends
+
+WINDOW_ENDS = {"gm_low": "12.5u", "gm_high": "25u", "delay_low": "125n", "delay_high": "125n",
+               "tau_low": "1p", "tau_high": "1p", "gout_low": "0.25u", "gout_high": "0.25u", "cout_low": "1p",
+               "cout_high": "1p"}
+
+
+def window_ends(**changes):
+    params = dict(WINDOW_ENDS)
+    params.update(changes)
+    return params
+
+
+def gm_rout_control():
+    return preamble("cmfb.sp") + group("cmfb.sp", "Gm Rout at the window ends")
+
+
+@pytest.mark.parametrize(
+    "gm_low, gm_high, worst",
+    [("12.5u", "25u", 50), ("25u", "12.5u", 50)],
+    ids=["low_worse", "high_worse"],
+)
+def test_gm_rout_at_the_window_ends(gm_low, gm_high, worst):
+    # The 125 ns delay turns G by 45 degrees at 1 MHz, and the 1 pF outputs
+    # carry far more than the conductance, so a real part of G or a magnitude
+    # of the admittance would move the figures.
+    figures = run(["window_end_units.sp"], gm_rout_control(), window_ends(gm_low=gm_low, gm_high=gm_high))
+    assert figures["gm_rout_low"] == pytest.approx(float(gm_low[:-1]) / 0.25, rel=0.001)
+    assert figures["gm_rout_high"] == pytest.approx(float(gm_high[:-1]) / 0.25, rel=0.001)
+    assert figures["gout_ns_low"] == pytest.approx(250, rel=0.001)
+    assert figures["gout_ns_high"] == pytest.approx(250, rel=0.001)
+    assert figures["gm_rout"] == pytest.approx(worst, rel=0.001)
+
+
+def test_negative_output_conductance_reads_as_its_magnitude():
+    figures = run(["window_end_units.sp"], gm_rout_control(), window_ends(gout_high="-0.5u"))
+    assert figures["gout_ns_high"] == pytest.approx(-500, rel=0.001)
+    assert figures["gm_rout_high"] == pytest.approx(50, rel=0.001)
     assert figures["gm_rout_low"] == pytest.approx(50, rel=0.001)
+    assert figures["gm_rout"] == pytest.approx(50, rel=0.001)
+
+
+@pytest.mark.parametrize("cout", [0, "1p"], ids=["open", "capacitive"])
+def test_outputs_without_conductance_withhold_gm_rout(cout):
+    # A capacitive output leaves a real part of a few 1e-22 S from rounding.
+    figures = run(["window_end_units.sp"], gm_rout_control(), window_ends(gout_low=0, cout_low=cout))
     assert figures["gm_rout_high"] == pytest.approx(100, rel=0.001)
+    for name in ("gout_ns_low", "gm_rout_low", "gm_rout"):
+        with pytest.raises(MeasurementError):
+            figures[name]
+
+
+def test_missing_high_end_does_not_repeat_the_low_end():
+    lines = (CASES / "window_end_units.sp").read_text().splitlines()
+    kept = [line for line in lines if "_high" not in line]
+    with tempfile.TemporaryDirectory() as folder:
+        case = pathlib.Path(folder) / "low_end_only.sp"
+        case.write_text("\n".join(kept) + "\n")
+        figures = run([str(case)], gm_rout_control() + group("cmfb.sp", "excess delay at 1 MHz"), window_ends())
+    assert figures["gm_rout_low"] == pytest.approx(50, rel=0.001)
+    assert figures["delay_ns_low"] == pytest.approx(125, abs=0.05)
+    for name in ("gm_rout_high", "gm_rout", "delay_ns_high", "delay_ns"):
+        with pytest.raises(MeasurementError):
+            figures[name]
+
+
+def test_missing_units_have_no_gm_rout():
+    figures = run(["source_only.sp"], gm_rout_control())
+    with pytest.raises(MeasurementError):
+        figures["gm_rout"]
+
+
+# excess delay at 1 MHz
+
+def delay_control():
+    return preamble("cmfb.sp") + group("cmfb.sp", "excess delay at 1 MHz")
+
+
+@pytest.mark.parametrize(
+    "delay_low, delay_high, worst",
+    [("20n", "45n", 45), ("45n", "20n", 45)],
+    ids=["high_later", "low_later"],
+)
+def test_excess_delay_is_the_later_end(delay_low, delay_high, worst):
+    figures = run(["window_end_units.sp"], delay_control(), window_ends(delay_low=delay_low, delay_high=delay_high))
+    assert figures["delay_ns_low"] == pytest.approx(float(delay_low[:-1]), abs=0.05)
+    assert figures["delay_ns_high"] == pytest.approx(float(delay_high[:-1]), abs=0.05)
+    assert figures["delay_ns"] == pytest.approx(worst, abs=0.05)
+
+
+def test_excess_delay_of_a_pole_is_its_phase_over_omega():
+    # A 100 ns pole turns G by atan(0.628) at 1 MHz, less than its time constant.
+    figures = run(["window_end_units.sp"], delay_control(), window_ends(delay_low="1p", delay_high="1p", tau_high="100n"))
+    omega = 2 * math.pi * 1e6
+    expected = math.atan(omega * 100e-9) / omega * 1e9
+    assert figures["delay_ns_high"] == pytest.approx(expected, abs=0.05)
+    assert figures["delay_ns_low"] == pytest.approx(0, abs=0.05)
+    assert figures["delay_ns"] == pytest.approx(expected, abs=0.05)
+
+
+def test_zero_transconductance_withholds_its_delay():
+    figures = run(["window_end_units.sp"], delay_control(), window_ends(gm_high=0))
+    assert figures["delay_ns_low"] == pytest.approx(125, abs=0.05)
+    for name in ("delay_ns_high", "delay_ns"):
+        with pytest.raises(MeasurementError):
+            figures[name]
+
+
+def test_missing_units_have_no_delay():
+    figures = run(["source_only.sp"], delay_control())
+    with pytest.raises(MeasurementError):
+        figures["delay_ns"]
 
 
 # Vtune sampled once a reference period

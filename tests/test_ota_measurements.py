@@ -1,6 +1,6 @@
 import pytest
 
-from bench_control import MeasurementError, group, preamble, run
+from bench_control import MeasurementError, group, kit_start_up, preamble, run
 
 
 # tuning slope
@@ -122,3 +122,32 @@ def test_missing_units_have_no_common_mode_slope():
     figures = run(["source_only.sp"], common_mode_control())
     with pytest.raises(MeasurementError):
         figures["gm_cm_pct_per_mv"]
+
+
+# pair transconductance
+
+def pair_lines():
+    return ["op"] + group("cmfb.sp", "pair transconductance")
+
+
+def pair_control():
+    difference = [
+        "let difference_gm_us = (i(vdrain_below) - i(vdrain_above)) / 2e-3 * 1e6",
+        'echo "difference_gm_us = $&difference_gm_us"',
+    ]
+    return pair_lines() + difference
+
+
+@pytest.mark.parametrize("gate", [0.45, 0.6])
+def test_pair_gm_is_the_slope_of_its_current(gate, tmp_path):
+    # The kit device's gm against the change of its drain current over 2 mV of gate.
+    kit_start_up(tmp_path)
+    figures = run(["pair_devices.sp"], pair_control(), {"gate": gate}, keep=tmp_path)
+    assert figures["difference_gm_us"] > 1
+    assert figures["pair_gm_us"] == pytest.approx(figures["difference_gm_us"], rel=0.002)
+
+
+def test_missing_pair_has_no_gm():
+    figures = run(["source_only.sp"], pair_lines())
+    with pytest.raises(MeasurementError):
+        figures["pair_gm_us"]

@@ -72,6 +72,9 @@ distance from the worst figure to its limit.
 | model_edge | within 2% | -0.043% | ff_cold | 1.96% | model | met |
 | model_yield | at least 99% | 100% | ss_cold and ss_hot | 1% | model | met |
 | cmfb_stability | at least 45 deg | 61.4 deg | ff_cold | 16.4 deg | cmfb | met |
+| gm_rout (project) | at least 400 | 43 | ff_hot, Vtune 0.55 V | | cmfb | missed |
+| gm_rout_low_supply (project) | at least 400 | 38 | ff_hot, 1.08 V | | cmfb | missed |
+| excess_delay (project) | at most 0.5 ns | 2.73 ns | ff_hot | | cmfb | missed |
 | loop_stability | at most 20% | 14.7% | ff_cold | 5.3% | loop | met |
 | bias_startup | at most 3 us | 0.28 us | ss_hot | 2.7 us | bias | met |
 | sequencer_bench | no failure | 0 | logic | | sequencer | met |
