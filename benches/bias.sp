@@ -344,6 +344,16 @@ echo "vbcp_v = $&vbcp_v"
 echo "vbp_v = $&vbp_v"
 echo "bias_ua = $&bias_ua"
 echo "bias_off_na = $&bias_off_na"
+
+* pair transconductance
+* The gm of one pair device of the first OTA, whose inputs sit at the common
+* mode that its CMFB sets, at the end of the run. It gives the ratio of the
+* slow hot corner to the fast cold one.
+let pair_gm_us = 0
+let pair_gm_us = @n.xoe1.xm1.nsg13_lv_nmos[gm] * 1e6
+if pair_gm_us > 0
+  echo "pair_gm_us = $&pair_gm_us"
+end
 .endc
 
 .end

@@ -229,15 +229,6 @@ end
 if ends_read = 2
   echo "gm_cm_pct_per_mv = $&gm_cm_pct_per_mv"
 end
-
-* pair transconductance
-* The gm of one pair device with its input at VCM, from the operating point
-* of the AC run, for the ratio of the slow hot corner to the fast cold one.
-let pair_gm_us = 0
-let pair_gm_us = @n.xgm_low_middle.xm1.nsg13_lv_nmos[gm] * 1e6
-if pair_gm_us > 0
-  echo "pair_gm_us = $&pair_gm_us"
-end
 .endc
 
 .end

@@ -127,7 +127,7 @@ def test_missing_units_have_no_common_mode_slope():
 # pair transconductance
 
 def pair_lines():
-    return ["op"] + group("cmfb.sp", "pair transconductance")
+    return ["op"] + group("bias.sp", "pair transconductance")
 
 
 def pair_control():
