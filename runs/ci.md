@@ -88,3 +88,18 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | sign-off verdict | SIGNOFF OPEN for megaf, 23 of 31 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
 
 Every row of the run above gave the same figure, to the digits that the README prints. The new row edge_low_supply gave 0.906 MHz, missed and listed in signoff/pending. The five lock runs ended between 719 and 825 s after the start of .ci/run, the three wake runs between 1510 and 1752 s and the five model runs between 1611 and 1719 s. The spec check took 1944 s and the four planted faults then took 674 s. The times are read from the run folders' files.
+
+## CI run with the unit OTA's Gm Rout at 1 MHz and excess delay
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that reads the unit OTA's Gm Rout against the real part of its output admittance at 1 MHz, prints its excess delay at 1 MHz (cmfb bench) and the pair's gm (bias bench), and adds the project rows gm_rout, gm_rout_low_supply and excess_delay. The circuit is the one of the runs above. A first run of that commit's predecessor, which read the pair's gm in the cmfb bench, stopped at the drawn OTA's own configuration: signoff/ota.toml simulates the OTA from its own extraction, whose devices are renumbered, so the probe of the pair device voided the cmfb run. The pair's gm moved to the bias bench, which only the macro's configuration runs on the netlist whose fingers are joined into the schematic's devices.
+
+| Item | Result |
+|---|---|
+| exit status | 0 |
+| wall time | 2603 s (43 minutes) |
+| unit and measurement tests | 322 passed |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3; the planted layout fault substrate_ties_at_ends was caught by the OTA's DRC |
+| lost-REF cases | SIGNOFF PASS for megaf_ref, 7 of 7 items |
+| sign-off verdict | SIGNOFF OPEN for megaf, 23 of 34 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
+
+Every row of the runs above gave the same figure, to the digits that the README prints. The new rows were missed and are listed in signoff/pending: gm_rout 43.1 at ff_hot (79.4 at ss_hot, 361 at ss_cold, 378 at tt, 681 at ff_cold), gm_rout_low_supply 38.3 and excess_delay 1.88 to 2.73 ns. The pair's gm is 87.9 uS at ss_hot and 112.0 uS at ff_cold, a ratio of 0.78. The five lock runs ended between 577 and 645 s after the start of .ci/run, the three wake runs between 1247 and 1500 s and the five model runs between 1392 and 1515 s. The spec check took 1779 s and the four planted faults then took 762 s. The times are read from the run folders' files.
