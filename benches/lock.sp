@@ -37,8 +37,13 @@ ven_drive en_drive 0 pwl(0 {vdd} 3u {vdd} 3.002u 0)
 xen_driver EN en_drive VDD_DRIVE VSS sg13g2_inv_1
 
 * input at VCM through 1 kOhm per side
-rin_p VCM INP 1k
-rin_n VCM INN 1k
+* A tone of 150 mV peak-to-peak differential at 200 kHz starts at 165 us,
+* after the lock's own figures are read, so that HD3 is taken at the Vtune
+* where the loop holds the macro.
+vin_p source_p VCM dc 0 sin(0 37.5m 200k 165u)
+vin_n source_n VCM dc 0 sin(0 -37.5m 200k 165u)
+rin_p source_p INP 1k
+rin_n source_n INN 1k
 
 * macro with the rated load
 xmegaf VDD VSS INP INN OUTP OUTN VCM REF EN RST_N READY megaf
@@ -47,10 +52,10 @@ xload_n OUTN VSS cap_cmim w=25.77u l=25.77u
 
 .control
 set num_threads=1
-save v(VDD) v(EN) v(READY) v(xmegaf.preset) v(xmegaf.vtune) i(vvdd)
+save v(VDD) v(EN) v(READY) v(xmegaf.preset) v(xmegaf.vtune) i(vvdd) v(OUTP) v(OUTN)
 * With a largest step of 20 ns the ff_cold run stopped at 67.5 us with a
 * time step too small, on a REF edge. A 10 ns step runs through.
-tran 10n 165u 0 10n uic
+tran 10n 190u 0 10n uic
 
 * cold start and supply
 meas tran supply_level find v(VDD) at=10u
@@ -79,6 +84,22 @@ echo "preset_error_mv = $&preset_error_mv"
 
 * vtune record for the copy run
 write vtune.raw v(xmegaf.vtune)
+
+* third harmonic after lock
+* Four whole periods of the tone from 5 us after its start, on a uniform grid,
+* so that the two correlations give each harmonic with no leakage. The window
+* bounds sit half a step inside the grid points to count each sample once.
+linearize v(OUTP) v(OUTN)
+let output = v(outp) - v(outn)
+let inside = time gt 169.995e-6 and time lt 189.995e-6
+let share = mean(inside)
+let phase = 2 * pi * 200e3 * time
+let first = 2 * sqrt(mean(output * inside * cos(phase)) ^ 2 + mean(output * inside * sin(phase)) ^ 2) / share
+let third = 2 * sqrt(mean(output * inside * cos(3 * phase)) ^ 2 + mean(output * inside * sin(3 * phase)) ^ 2) / share
+let hd3_dbc = db(third / first)
+let output_peak_mv = first * 1e3
+echo "output_peak_mv = $&output_peak_mv"
+echo "hd3_dbc = $&hd3_dbc"
 .endc
 
 .end

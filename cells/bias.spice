@@ -22,16 +22,19 @@ xr2 cct VSS VSS rppd w=0.5u l=355u b=0
 xp6 pc pc VDD VDD sg13_lv_pmos w=4u l=4u ng=2
 
 * tail bias
-* Three and a half copies of the PTAT current less one copy of the Vgs current, so the tails
+* Three and a half copies of the PTAT current less about one copy of the Vgs current, so the tails
 * rise about 3 times from -40 C to 125 C and hand part of the tuning span to the pair. The
 * diode takes about 2.2 uA at 27 C in 2 um fingers at 4 um, as the OTA tails.
 xpn1 VBN pref VDD VDD sg13_lv_pmos w=14u l=4u ng=7
 xmn VBN VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=2
 
 * vgs part taken off the tails
+* The copy is 4% narrower than its diode. The subtraction starves the ss_cold tails, and taking
+* 4% less of it raises them 9% there, where HD3 at the locked Vtune had no margin, against 2.5%
+* at 27 C.
 xpct nct pc VDD VDD sg13_lv_pmos w=4u l=4u ng=2
 xmct nct nct VSS VSS sg13_lv_nmos w=10u l=4u ng=5
-xmsub VBN nct VSS VSS sg13_lv_nmos w=10u l=4u ng=5
+xmsub VBN nct VSS VSS sg13_lv_nmos w=9.6u l=4u ng=5
 
 * start-up
 * The weak pull-up sets SU high while the tail bias is off, and the kick pulls the mirror gate down.

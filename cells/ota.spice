@@ -15,7 +15,7 @@ xm1c OUTN VBCN dp VSS sg13_lv_nmos w=60u l=2u ng=6
 xm2c OUTP VBCN dn VSS sg13_lv_nmos w=60u l=2u ng=6
 
 * fixed tails
-* Six fingers of the bias reference's 2 um width, about 6.5 uA at 27 C, 2.3 uA
+* Six fingers of the bias reference's 2 um width, about 6.6 uA at 27 C, 2.5 uA
 * at ss_cold and 14 uA at ff_hot. The ss_cold tail sets HD3 there.
 xmt1 sp VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6
 xmt2 sn VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6

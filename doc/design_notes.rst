@@ -165,11 +165,11 @@ Bias
 ----
 
 Temperature law of the tails
-   The tails take 3.5 copies of the PTAT current less one copy of the Vgs
+   The tails took 3.5 copies of the PTAT current less one copy of the Vgs
    current, which rises 2.9 times from -40 C to 125 C at the typical process.
    Since both parts scale with 1/R of the rppd corner and the Vgs part is
-   larger at ss, the tail at ss_cold is only 2.3 uA against 5.4 uA at
-   ff_cold, and the ss_hot tail is only 1.55 times that at ff_cold. The hd3
+   larger at ss, the tail at ss_cold was only 2.3 uA against 5.4 uA at
+   ff_cold, and the ss_hot tail only 1.55 times that at ff_cold. The hd3
    bench gave -41.6 dBc at ss_cold with that tail, so a steeper law cannot
    take more from the cold slow corner. A wider beta multiplier core (M1 and
    M2 four times wider) was tried to move the PTAT core into weak inversion,
@@ -255,6 +255,20 @@ Tail law from a translinear loop
    temperature. Half the PTAT current added to the denominator gives 2.93
    uA at ss_cold and 17.0 uA at ff_hot, but a ratio of only 1.03. The bias
    as built keeps its subtracted law (runs/attempts/pair_gm_ratio.md).
+
+HD3 at the locked Vtune
+   The lock bench now carries the hd3 row's tone after READY, and at ss_cold
+   it gave -39.91 dBc, where the hd3 bench, which holds Vtune at the master's
+   quadrature, gave -40.2 dBc. The loop locks 11 mV above quadrature there
+   (residual tuning error +2.82%), and on tails of 2.28 uA the unit's HD3
+   worsens by about 0.03 dB per mV of Vtune. The tail law now subtracts 0.96
+   of the Vgs current, so the tails rise 9.2% at ss_cold, 2.5% at tt and 0.7
+   to 3.3% at the other corners. The locked HD3 at ss_cold is then -42.0 dBc,
+   the residual falls to +2.19%, the hd3 bench gives -42.2 dBc and the cm_hd3
+   row is met with -40.7 dBc at ss_cold and the input 30 mV low. The supply
+   at tt rises by 5.8 uA to 256.4 uA. These figures come from ``signoff sim``
+   runs of the lock, hd3 and quadrature benches at each corner, with the unit
+   OTA and the capacitor arrays extracted.
 
 Tuning loop
 -----------

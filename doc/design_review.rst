@@ -374,3 +374,25 @@ Review of the revision for tracking
        benches/copy_master.cir. The lock run at tt with and without them is
        compared in runs/copy_run/, and the whole CI run is timed in
        runs/ci.md. The shorter lock transient is not built yet.
+
+Cases found in later runs
+-------------------------
+
+These cases were found in runs of the macro as built, after the reviews
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The loop locks 11 mV above quadrature at ss_cold, and the locked
+       macro gives HD3 of -39.9 dBc.
+     - low
+     - The tail law subtracts 4% less of the Vgs current.
+     - Row locked_hd3 in the lock bench.

@@ -193,6 +193,55 @@ def test_missing_output_has_no_third_harmonic():
         figures["hd3_dbc"]
 
 
+# third harmonic after lock
+
+def lock_hd3_control():
+    transient = [line for line in preamble("lock.sp") if line.startswith("tran ")]
+    return transient + group("lock.sp", "third harmonic after lock")
+
+
+@pytest.mark.parametrize(
+    "first, third_dbc, first_phase, third_phase, expected_dbc",
+    [
+        (0.075, -46, 0, 0, -46),
+        (0.075, -38, 0, 0, -38),
+        (0.075 * 10 ** (-46 / 20), 46, 0, 0, 46),
+        (0.075, -46, 40, 200, -46),
+    ],
+    ids=["46_dbc", "38_dbc", "swapped", "shifted_fundamental"],
+)
+def test_third_harmonic_after_lock(first, third_dbc, first_phase, third_phase, expected_dbc):
+    params = {
+        "first": first,
+        "third": first * 10 ** (third_dbc / 20),
+        "first_phase": first_phase,
+        "third_phase": third_phase,
+    }
+    figures = run(["harmonic_output.sp"], lock_hd3_control(), params)
+    assert figures["hd3_dbc"] == pytest.approx(expected_dbc, abs=0.2)
+    assert figures["output_peak_mv"] == pytest.approx(first * 1e3, rel=0.002)
+
+
+def test_third_harmonic_after_lock_leaves_the_start_out():
+    # A window that opens before 169 us takes in the larger third harmonic of the start.
+    params = {"first": 0.075, "third": 0.075 * 10 ** (-46 / 20), "first_phase": 0, "third_phase": 0}
+    figures = run(["harmonic_settling.sp"], lock_hd3_control(), params)
+    assert figures["hd3_dbc"] == pytest.approx(-46, abs=0.2)
+
+
+def test_flat_output_has_no_third_harmonic_after_lock():
+    params = {"first": 0, "third": 0, "first_phase": 0, "third_phase": 0}
+    figures = run(["harmonic_output.sp"], lock_hd3_control(), params)
+    with pytest.raises(MeasurementError):
+        figures["hd3_dbc"]
+
+
+def test_missing_output_has_no_third_harmonic_after_lock():
+    figures = run(["source_only.sp"], lock_hd3_control())
+    with pytest.raises(MeasurementError):
+        figures["hd3_dbc"]
+
+
 # loop gain and phase margin
 
 def loop_params(gains, seconds):
