@@ -1,6 +1,12 @@
-MEGAF cmfb bench: common-mode loop of the unit OTA, its Gm Rout and excess delay at the window ends
+MEGAF cmfb bench: common-mode loops of the unit OTA in place, its Gm Rout and excess delay at the window ends
 
 .include ../cells/ota.spice
+.include ../cells/cap_c1.spice
+.include ../cells/cap_c2.spice
+.include ../cells/cap_c3.spice
+.include ../cells/pd.spice
+.include ../cells/integrator.spice
+.include ../cells/clamp.spice
 .include ../cells/bias.spice
 
 * supply and enable
@@ -25,36 +31,137 @@ xbias_diff VDD VSS EN VBN_DIFF VBCN_DIFF VBCP_DIFF VBP_DIFF VCM_DIFF VDRP_DIFF V
 vtune_low VTUNE_LOW 0 dc 0.55
 vtune_high VTUNE_HIGH 0 dc 0.94
 
+* slave with its sense inputs apart
+* The units, capacitors and wire estimates of cells/slave.spice, with the
+* sense inputs of the units on each side of a node on a net of their own,
+* so that one break a side opens the loops of every unit that drives the
+* node. tests/test_cmfb_copies.py fails when a copy and its cell part.
+.subckt slave_open VDD VSS INP INN OUTP OUTN VTUNE VCM VBN VBCN VBCP VBP n1p n1n n2p n2n
++ sense_n1p sense_n1n sense_n2p sense_n2n sense_outp sense_outn
+
+* input transconductor
+xgin1 VDD VSS INP INN n1p n1n sense_n1p sense_n1n VTUNE VCM VBN VBCN VBCP VBP ota
+xgin2 VDD VSS INP INN n1p n1n sense_n1p sense_n1n VTUNE VCM VBN VBCN VBCP VBP ota
+
+* source termination
+xrs VDD VSS n1p n1n n1n n1p sense_n1n sense_n1p VTUNE VCM VBN VBCN VBCP VBP ota
+
+* first gyrator
+xg12 VDD VSS n2p n2n n1n n1p sense_n1n sense_n1p VTUNE VCM VBN VBCN VBCP VBP ota
+xg21 VDD VSS n1p n1n n2p n2n sense_n2p sense_n2n VTUNE VCM VBN VBCN VBCP VBP ota
+
+* second gyrator
+xg23 VDD VSS OUTP OUTN n2n n2p sense_n2n sense_n2p VTUNE VCM VBN VBCN VBCP VBP ota
+xg32 VDD VSS n2p n2n OUTP OUTN sense_outp sense_outn VTUNE VCM VBN VBCN VBCP VBP ota
+
+* load termination
+xrl VDD VSS OUTP OUTN OUTN OUTP sense_outn sense_outp VTUNE VCM VBN VBCN VBCP VBP ota
+
+* ladder capacitors
+xc1 n1p n1n VSS cap_c1
+xc2 n2p n2n VSS cap_c2
+xc3 OUTP OUTN VSS cap_c3
+
+* wire estimates
+cw1p n1p VSS 20f
+cw1n n1n VSS 20f
+cw2p n2p VSS 20f
+cw2n n2n VSS 20f
+cw3p OUTP VSS 20f
+cw3n OUTN VSS 20f
+
+.ends slave_open
+
+* master with its sense inputs apart
+.subckt master_open VDD VSS DRP DRN OUTP OUTN VTUNE VCM VBN VBCN VBCP VBP m1p m1n
++ sense_m1p sense_m1n sense_outp sense_outn
+
+* first section
+xa VDD VSS DRP DRN m1p m1n sense_m1p sense_m1n VTUNE VCM VBN VBCN VBCP VBP ota
+xb VDD VSS m1p m1n m1n m1p sense_m1n sense_m1p VTUNE VCM VBN VBCN VBCP VBP ota
+
+* second section
+xc VDD VSS m1p m1n OUTP OUTN sense_outp sense_outn VTUNE VCM VBN VBCN VBCP VBP ota
+xd VDD VSS OUTP OUTN OUTN OUTP sense_outn sense_outp VTUNE VCM VBN VBCN VBCP VBP ota
+
+* section capacitors
+xcm1a m1p m1n cap_cmim w=24.88u l=24.88u
+xcm1b m1n m1p cap_cmim w=24.88u l=24.88u
+xcm2a OUTP OUTN cap_cmim w=24.91u l=24.91u
+xcm2b OUTN OUTP cap_cmim w=24.91u l=24.91u
+
+* wire estimates
+cw1p m1p VSS 30f
+cw1n m1n VSS 30f
+cw2p OUTP VSS 30f
+cw2n OUTN VSS 30f
+
+.ends master_open
+
+* tuning of the loops in place, set to each window end below
+vtune_loop VTUNE_LOOP 0 dc 0.55
+
+* slave as used
+* Inputs at VCM through 1 kOhm a side, the clamp open and the rated load.
+rin_p VCM INP 1k
+rin_n VCM INN 1k
+xslave VDD VSS INP INN OUTP OUTN VTUNE_LOOP VCM VBN VBCN VBCP VBP n1p n1n n2p n2n
++ sense_n1p sense_n1n sense_n2p sense_n2n sense_outp sense_outn slave_open
+vclamp CLAMP 0 0
+xclamp VDD VSS OUTP OUTN CLAMP clamp
+xload_p OUTP VSS cap_cmim w=25.77u l=25.77u
+xload_n OUTN VSS cap_cmim w=25.77u l=25.77u
+
+* master with its detector and integrator load
+rdrive_p VCM DRP 3k
+rdrive_n VCM DRN 3k
+vphase PH 0 {vdd}
+vphase_bar PHB 0 0
+xmaster VDD VSS DRP DRN moutp moutn VTUNE_LOOP VCM VBN VBCN VBCP VBP m1p m1n
++ sense_m1p sense_m1n sense_moutp sense_moutn master_open
+xpd VDD VSS moutp moutn PH PHB FILTP FILTN pd
+vhold HOLD 0 0
+vpreset PRESET 0 0
+xintegrator VDD VSS FILTP FILTN VTUNE_HELD VPRESET HOLD PRESET VBN VBCN VBCP VBP EN integrator
+
 * loop breaks
-* A series source between each output and its sense gate injects the
-* common-mode test signal. The sense input is a gate, so the break loads nothing.
-* Four units cover both window ends, each loaded lightly (one unit's input and
-* the wire estimate, as on a master node) and heavily (the rated 1 pF output load).
-xlow_light VDD VSS VCM VCM low_light_p low_light_n low_light_sp low_light_sn VTUNE_LOW VCM VBN VBCN VBCP VBP ota
-vlow_light_p low_light_sp low_light_p dc 0 ac 1
-vlow_light_n low_light_sn low_light_n dc 0 ac 1
-xlow_light_next VDD VSS low_light_p low_light_n next_a_p next_a_n next_a_p next_a_n VTUNE_LOW VCM VBN VBCN VBCP VBP ota
-cw_low_light_p low_light_p VSS 30f
-cw_low_light_n low_light_n VSS 30f
+* Each side of a node feeds its units' sense net through a series source
+* and a zero-volt ammeter, and a shunt current source feeds their junction.
+* All are at zero but the pair that the control section turns on.
+vbreak_n1_p break_n1p n1p dc 0 ac 0
+vsense_n1_p break_n1p sense_n1p dc 0
+ibreak_n1_p 0 break_n1p dc 0 ac 0
+vbreak_n1_n break_n1n n1n dc 0 ac 0
+vsense_n1_n break_n1n sense_n1n dc 0
+ibreak_n1_n 0 break_n1n dc 0 ac 0
 
-xhigh_light VDD VSS VCM VCM high_light_p high_light_n high_light_sp high_light_sn VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
-vhigh_light_p high_light_sp high_light_p dc 0 ac 1
-vhigh_light_n high_light_sn high_light_n dc 0 ac 1
-xhigh_light_next VDD VSS high_light_p high_light_n next_b_p next_b_n next_b_p next_b_n VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
-cw_high_light_p high_light_p VSS 30f
-cw_high_light_n high_light_n VSS 30f
+vbreak_n2_p break_n2p n2p dc 0 ac 0
+vsense_n2_p break_n2p sense_n2p dc 0
+ibreak_n2_p 0 break_n2p dc 0 ac 0
+vbreak_n2_n break_n2n n2n dc 0 ac 0
+vsense_n2_n break_n2n sense_n2n dc 0
+ibreak_n2_n 0 break_n2n dc 0 ac 0
 
-xlow_heavy VDD VSS VCM VCM low_heavy_p low_heavy_n low_heavy_sp low_heavy_sn VTUNE_LOW VCM VBN VBCN VBCP VBP ota
-vlow_heavy_p low_heavy_sp low_heavy_p dc 0 ac 1
-vlow_heavy_n low_heavy_sn low_heavy_n dc 0 ac 1
-xlow_heavy_load_p low_heavy_p VSS cap_cmim w=25.77u l=25.77u
-xlow_heavy_load_n low_heavy_n VSS cap_cmim w=25.77u l=25.77u
+vbreak_out_p break_outp OUTP dc 0 ac 0
+vsense_out_p break_outp sense_outp dc 0
+ibreak_out_p 0 break_outp dc 0 ac 0
+vbreak_out_n break_outn OUTN dc 0 ac 0
+vsense_out_n break_outn sense_outn dc 0
+ibreak_out_n 0 break_outn dc 0 ac 0
 
-xhigh_heavy VDD VSS VCM VCM high_heavy_p high_heavy_n high_heavy_sp high_heavy_sn VTUNE_HIGH VCM VBN VBCN VBCP VBP ota
-vhigh_heavy_p high_heavy_sp high_heavy_p dc 0 ac 1
-vhigh_heavy_n high_heavy_sn high_heavy_n dc 0 ac 1
-xhigh_heavy_load_p high_heavy_p VSS cap_cmim w=25.77u l=25.77u
-xhigh_heavy_load_n high_heavy_n VSS cap_cmim w=25.77u l=25.77u
+vbreak_m1_p break_m1p m1p dc 0 ac 0
+vsense_m1_p break_m1p sense_m1p dc 0
+ibreak_m1_p 0 break_m1p dc 0 ac 0
+vbreak_m1_n break_m1n m1n dc 0 ac 0
+vsense_m1_n break_m1n sense_m1n dc 0
+ibreak_m1_n 0 break_m1n dc 0 ac 0
+
+vbreak_mout_p break_moutp moutp dc 0 ac 0
+vsense_mout_p break_moutp sense_moutp dc 0
+ibreak_mout_p 0 break_moutp dc 0 ac 0
+vbreak_mout_n break_moutn moutn dc 0 ac 0
+vsense_mout_n break_moutn sense_moutn dc 0
+ibreak_mout_n 0 break_moutn dc 0 ac 0
 
 * output admittance at the window ends
 * Inputs at VCM and the outputs driven differentially, so each drive source
@@ -106,37 +213,6 @@ vhold_high_plus_n gm_high_plus_n VCM_DIFF dc 0
 .control
 set num_threads=1
 ac dec 50 1 1e10
-
-* loop gain and phase margin
-* The returned common mode over the injected one, negated, is the loop gain.
-* A failed meas keeps its old value, so each crossover starts at zero, and a
-* unit without a crossover withholds pm_deg.
-let worst = 1000
-let voided = 0
-foreach unit low_light high_light low_heavy high_heavy
-  let loop_gain = -(v({$unit}_p) + v({$unit}_n)) / (v({$unit}_sp) + v({$unit}_sn))
-  let loop_db = db(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  let crossover = 0
-  meas ac crossover when loop_db=0 fall=1
-  if crossover = 0
-    let voided = 1
-  else
-    meas ac phase_at_crossover find loop_phase at=crossover
-    let margin = 180 + phase_at_crossover
-    let crossover_mhz = crossover / 1e6
-    let dc_loop = loop_db[0]
-    echo "cm_loop_db_$unit = $&dc_loop"
-    echo "crossover_mhz_$unit = $&crossover_mhz"
-    echo "pm_deg_$unit = $&margin"
-    if margin < worst
-      let worst = margin
-    end
-  end
-end
-if voided = 0
-  echo "pm_deg = $&worst"
-end
 
 * Gm Rout at the window ends
 * G is the short-circuit transconductance of the unit with its input at VCM,
@@ -228,6 +304,87 @@ foreach end low high
 end
 if ends_read = 2
   echo "gm_cm_pct_per_mv = $&gm_cm_pct_per_mv"
+end
+
+* common-mode loops in place
+* For each node and window end, one run drives the series sources of the
+* node's two sides and one the shunt current sources, both common mode, and
+* each checks that its sources have injected one unit. Middlebrook's double
+* injection joins the voltage ratio Tv and the current ratio Ti into the
+* loop gain (Tv Ti - 1) / (Tv + Ti + 2), whatever the sense side loads.
+* With its own loops open, n2 passes its common mode to n1 and to the output
+* through the pairs' common-mode gain, and it returns in phase and outweighs
+* the units' output conductance. Its loop gain then starts from -180 deg at
+* DC, so the margin is the crossover phase's distance from -180 deg, taken
+* within 180 deg either way.
+* The running figures live in the constant plot, since every run opens a
+* new one. A failed meas keeps its old value, so each figure starts from a
+* sentinel, and a loop without a crossover or with a figure not read
+* withholds pm_deg.
+setplot const
+let worst = 1000
+let loops_read = 0
+foreach end low high
+  setplot const
+  let vtune_end = -1
+  let vtune_end = @vtune_{$end}[dc]
+  if vtune_end > 0
+    alter vtune_loop dc = $&vtune_end
+    foreach node n1 n2 out m1 mout
+      setplot const
+      destroy all
+      alter @vbreak_{$node}_p[acmag] = 1
+      alter @vbreak_{$node}_n[acmag] = 1
+      ac dec 50 1 1e10
+      set voltage_plot = $curplot
+      let voltage_ratio = -(v({$node}p) + v({$node}n)) / (v(sense_{$node}p) + v(sense_{$node}n))
+      let voltage_error = abs(v(sense_{$node}p)[0] - v({$node}p)[0] - 1) + abs(v(sense_{$node}n)[0] - v({$node}n)[0] - 1)
+      alter @vbreak_{$node}_p[acmag] = 0
+      alter @vbreak_{$node}_n[acmag] = 0
+      alter @ibreak_{$node}_p[acmag] = 1
+      alter @ibreak_{$node}_n[acmag] = 1
+      ac dec 50 1 1e10
+      alter @ibreak_{$node}_p[acmag] = 0
+      alter @ibreak_{$node}_n[acmag] = 0
+      let current_ratio = (i(vbreak_{$node}_p) + i(vbreak_{$node}_n)) / (i(vsense_{$node}_p) + i(vsense_{$node}_n))
+      let current_error = abs(i(vbreak_{$node}_p)[0] + i(vsense_{$node}_p)[0] - 1) + abs(i(vbreak_{$node}_n)[0] + i(vsense_{$node}_n)[0] - 1)
+      let injection_error = 1
+      let injection_error = {$voltage_plot}.voltage_error + current_error
+      let loop_gain = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
+      let loop_db = db(loop_gain)
+      let loop_phase = 180 / pi * cph(loop_gain)
+      let crossover = 0
+      let phase_at_crossover = 1e6
+      meas ac crossover when loop_db=0 fall=1
+      if crossover > 0
+        meas ac phase_at_crossover find loop_phase at=crossover
+      end
+      if phase_at_crossover < 1e6 and injection_error < 1e-6
+        let margin = 180 + phase_at_crossover
+        while margin > 180
+          let margin = margin - 360
+        end
+        while margin <= -180
+          let margin = margin + 360
+        end
+        let crossover_mhz = crossover / 1e6
+        let dc_loop = loop_db[0]
+        echo "cm_loop_db_{$node}_$end = $&dc_loop"
+        echo "crossover_mhz_{$node}_$end = $&crossover_mhz"
+        echo "pm_deg_{$node}_$end = $&margin"
+        set margin_text = "$&margin"
+        setplot const
+        let loops_read = loops_read + 1
+        if $margin_text < worst
+          let worst = $margin_text
+        end
+      end
+    end
+  end
+end
+setplot const
+if loops_read = 10
+  echo "pm_deg = $&worst"
 end
 .endc
 

@@ -619,6 +619,20 @@ Shared bias in the cmfb bench
    62.1 to 65.7 degrees, since the common-mode units' bias now serves six
    units instead of sixteen.
 
+Common-mode loops in place
+   The cmfb bench first read one unit's loop with its inputs at VCM and its
+   outputs loaded by one unit's input and 30 fF, or by 1 pF. In the slave
+   two units, xg21 and xg23, drive n2, and their loops act on that node
+   together. The bench now reads every node of the slave and the master in
+   place, in copies of both cells whose units sense on nets of their own,
+   by Middlebrook's double injection at both window ends. n2 is the worst
+   node at every corner, with 41.5 degrees at ff_cold and Vtune 0.94 V.
+   With n2's own loops open, the node's admittance at DC at ff_cold is
+   -0.23 uS against 33 uS from the two units' loops, since its common mode
+   comes back in phase from n1 and the output through the pairs'
+   common-mode gain. Its loop gain therefore starts from -180 degrees, and
+   with n1 and the output held in the AC run it starts from 0 degrees.
+
 Model block runs on the bias's VCM
    The model's unit fixtures first held the unit's ports on sources
    referenced to the bias's VCM output. The held outputs then sank the

@@ -11,7 +11,8 @@ sys.path.insert(0, str(BENCHES))
 
 import slave_copy  # noqa: E402
 
-UNITS = ["low_light", "high_light", "low_heavy", "high_heavy"]
+NODES = ["n1", "n2", "out", "m1", "mout"]
+ENDS = ["low", "high"]
 REFERENCE = 2 * math.pi * 1e6
 SLOPE = 12.5e-3
 CAPACITANCE = 1e-9
@@ -42,7 +43,7 @@ def detector_null():
     return (low + high) / 2
 
 
-def phase_margin_deg(gain, first, second):
+def crossover_hz(gain, first, second):
     low, high = 1.0, 1e12
     for _ in range(200):
         crossover = math.sqrt(low * high)
@@ -51,6 +52,11 @@ def phase_margin_deg(gain, first, second):
             low = crossover
         else:
             high = crossover
+    return crossover
+
+
+def phase_margin_deg(gain, first, second):
+    crossover = crossover_hz(gain, first, second)
     return 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
 
 
@@ -242,40 +248,103 @@ def test_missing_output_has_no_third_harmonic_after_lock():
         figures["hd3_dbc"]
 
 
-# loop gain and phase margin
+# common-mode loops in place
 
-def loop_params(gains, seconds):
+def loop_params(gains=None, **nodes):
     params = {}
-    for unit, gain, second in zip(UNITS, gains, seconds):
-        params[f"gain_{unit}"] = gain
-        params[f"second_{unit}"] = second
+    for node in NODES:
+        for end in ENDS:
+            params[f"gain_{node}_{end}"] = (gains or {}).get((node, end), 1e3)
+        settings = {"first": 1e3, "second": 2e6, "conductance": 0.5}
+        settings.update(nodes.get(node, {}))
+        for name, value in settings.items():
+            params[f"{name}_{node}"] = value
     return params
 
 
-def cmfb_control():
-    return preamble("cmfb.sp") + group("cmfb.sp", "loop gain and phase margin")
+def loops_control():
+    return preamble("cmfb.sp") + group("cmfb.sp", "common-mode loops in place")
+
+
+def test_loop_gain_is_the_stage_over_both_admittances():
+    # Single injection would read 66 dB and a second pole at 1 MHz, and the
+    # current ratio alone 66 dB and no second pole.
+    figures = run(["node_loops.sp"], loops_control(), loop_params())
+    margin = phase_margin_deg(1e3, 1e3, 2e6)
+    crossover_mhz = crossover_hz(1e3, 1e3, 2e6) / 1e6
+    for node in NODES:
+        for end in ENDS:
+            assert figures[f"cm_loop_db_{node}_{end}"] == pytest.approx(60, abs=0.05)
+            assert figures[f"pm_deg_{node}_{end}"] == pytest.approx(margin, abs=0.5)
+            assert figures[f"crossover_mhz_{node}_{end}"] == pytest.approx(crossover_mhz, rel=0.03)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
 
 
 @pytest.mark.parametrize(
-    "seconds",
-    [[0.5e6, 1e6, 2e6, 4e6], [4e6, 2e6, 1e6, 0.5e6], [2e6, 4e6, 0.5e6, 1e6]],
-    ids=["worst_first", "worst_last", "worst_third"],
+    "worst",
+    [("n1", "low"), ("mout", "high"), ("n2", "high")],
+    ids=["first_node_low_end", "last_node_high_end", "middle_node_high_end"],
 )
-def test_phase_margin_is_the_worst(seconds):
-    gains = [1e3] * 4
-    figures = run(["two_pole_loops.sp"], cmfb_control(), loop_params(gains, seconds))
-    margins = [phase_margin_deg(gain, 1e3, second) for gain, second in zip(gains, seconds)]
-    for unit, margin in zip(UNITS, margins):
-        assert figures[f"pm_deg_{unit}"] == pytest.approx(margin, abs=1)
-        assert figures[f"cm_loop_db_{unit}"] == pytest.approx(60, abs=0.1)
-    assert figures["pm_deg"] == pytest.approx(min(margins), abs=1)
+def test_phase_margin_is_the_worst_node(worst):
+    # The stage gains fall from node to node and end to end, so every margin
+    # differs, and the one node raised to 4e3 has the least.
+    gains = {}
+    for index, node in enumerate(NODES):
+        for offset, end in enumerate(ENDS):
+            gains[(node, end)] = 1e3 * (1 - 0.05 * (2 * index + offset))
+    gains[worst] = 4e3
+    figures = run(["node_loops.sp"], loops_control(), loop_params(gains))
+    margins = {key: phase_margin_deg(gain, 1e3, 2e6) for key, gain in gains.items()}
+    for (node, end), margin in margins.items():
+        assert figures[f"pm_deg_{node}_{end}"] == pytest.approx(margin, abs=0.5)
+        assert figures[f"cm_loop_db_{node}_{end}"] == pytest.approx(20 * math.log10(gains[(node, end)]), abs=0.05)
+    assert figures["pm_deg"] == pytest.approx(margins[worst], abs=0.5)
+    assert min(margins.values()) == margins[worst]
 
 
-@pytest.mark.parametrize("position", [0, 3], ids=["first_unit", "last_unit"])
-def test_loop_without_crossover_voids_the_margin(position):
-    gains = [1e3] * 4
-    gains[position] = 0.5
-    figures = run(["two_pole_loops.sp"], cmfb_control(), loop_params(gains, [0.5e6, 1e6, 2e6, 4e6]))
+@pytest.mark.parametrize("voided", [("n1", "low"), ("mout", "high")], ids=["first", "last"])
+def test_loop_without_crossover_voids_the_margin(voided):
+    figures = run(["node_loops.sp"], loops_control(), loop_params({voided: 0.5}))
+    node, end = voided
+    assert figures["pm_deg_n2_low"] == pytest.approx(phase_margin_deg(1e3, 1e3, 2e6), abs=0.5)
+    for name in (f"pm_deg_{node}_{end}", "pm_deg"):
+        with pytest.raises(MeasurementError):
+            figures[name]
+
+
+def test_node_unstable_on_its_own_reads_its_margin():
+    # A node conductance of -1 S leaves -0.5 S with the sense side, so the
+    # loop gain starts from -180 deg, as n2's does in place.
+    n2 = {"first": 15e6, "second": 1e6, "conductance": -1}
+    figures = run(["node_loops.sp"], loops_control(), loop_params({("n2", "low"): 10, ("n2", "high"): 10}, n2=n2))
+    frequencies = [10 ** (6 + index / 10000) for index in range(20001)]
+    gains = [10 / ((1 + 1j * f / 15e6) * (-0.5 + 1j * f / 1e6)) for f in frequencies]
+    crossing = next(index for index, gain in enumerate(gains) if abs(gain) < 1)
+    phase = math.degrees(math.atan2(gains[crossing].imag, gains[crossing].real))
+    margin = 180 + phase if phase < 0 else phase - 180
+    assert 45 < margin < 60
+    for end in ENDS:
+        assert figures[f"pm_deg_n2_{end}"] == pytest.approx(margin, abs=0.5)
+        assert figures[f"crossover_mhz_n2_{end}"] == pytest.approx(frequencies[crossing] / 1e6, rel=0.01)
+        assert figures[f"cm_loop_db_n2_{end}"] == pytest.approx(20 * math.log10(20), abs=0.05)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("missing", ["vbreak_n2_n", "vsense_m1_n", "ibreak_out_p", "vtune_high"])
+def test_missing_break_or_end_voids_the_margin(missing, tmp_path):
+    lines = (CASES / "node_loops.sp").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(missing + " ")]
+    assert len(kept) == len(lines) - 1
+    case = tmp_path / "missing.sp"
+    case.write_text("\n".join(kept) + "\n")
+    figures = run([str(case)], loops_control(), loop_params())
+    assert figures["pm_deg_n1_low"] == pytest.approx(phase_margin_deg(1e3, 1e3, 2e6), abs=0.5)
+    with pytest.raises(MeasurementError):
+        figures["pm_deg"]
+
+
+def test_missing_loops_have_no_margin():
+    figures = run(["source_only.sp"], loops_control())
     with pytest.raises(MeasurementError):
         figures["pm_deg"]
 
