@@ -1,4 +1,4 @@
-MEGAF C2 array: plate-to-plate capacitance against its kit units, and each plate to ground
+MEGAF C2 array: plate-to-plate capacitance against its kit units, and each plate to ground against its grounded unit
 
 .include ../cells/cap_c2.spice
 
@@ -12,13 +12,18 @@ vn_drive nb 0 dc 0 ac 1
 xfrom_n pb nb 0 cap_c2
 
 * reference
-* the schematic's 4 units of 18.77 um straight from the kit, half each way
+* the schematic's 4 floating units of 17.67 um straight from the kit, half each way
 vref_drive pr 0 dc 0 ac 1
 vref_sense nr 0 0
-xref_a1 pr nr cap_cmim w=18.77u l=18.77u
-xref_a2 pr nr cap_cmim w=18.77u l=18.77u
-xref_b1 nr pr cap_cmim w=18.77u l=18.77u
-xref_b2 nr pr cap_cmim w=18.77u l=18.77u
+xref_a1 pr nr cap_cmim w=17.67u l=17.67u
+xref_a2 pr nr cap_cmim w=17.67u l=17.67u
+xref_b1 nr pr cap_cmim w=17.67u l=17.67u
+xref_b2 nr pr cap_cmim w=17.67u l=17.67u
+
+* grounded reference
+* one kit unit to ground, as each plate holds
+vground_drive gr 0 dc 0 ac 1
+xref_ground gr 0 cap_cmim w=17.67u l=17.67u
 
 .control
 set num_threads=1
@@ -34,14 +39,21 @@ let reference_pf = reference*1e12
 let mutual_error_pct = (mutual_pf/reference_pf - 1)*100
 
 * each plate to ground
-* the driven plate's whole load less its plate-to-plate term
+* the driven plate's whole load less its plate-to-plate term, and what it
+* holds beyond its grounded unit
 let p_ground_ff = (-imag(i(vp_drive))/omega - mutual_p)*1e15
 let n_ground_ff = (-imag(i(vn_drive))/omega - mutual_n)*1e15
+let ground_unit_ff = -imag(i(vground_drive))/omega*1e15
+let p_ground_extra_ff = p_ground_ff - ground_unit_ff
+let n_ground_extra_ff = n_ground_ff - ground_unit_ff
 
 echo "mutual_error_pct = $&mutual_error_pct"
 echo "mutual_pf = $&mutual_pf"
 echo "reference_pf = $&reference_pf"
 echo "p_ground_ff = $&p_ground_ff"
 echo "n_ground_ff = $&n_ground_ff"
+echo "ground_unit_ff = $&ground_unit_ff"
+echo "p_ground_extra_ff = $&p_ground_extra_ff"
+echo "n_ground_extra_ff = $&n_ground_extra_ff"
 .endc
 .end

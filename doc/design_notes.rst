@@ -550,6 +550,54 @@ Edge after extraction
    arrays now aim 1.5% under the ladder's values, which centres the edge
    between the ff_hot and ss_cold corners (see runs/attempts/cm_edge.md).
 
+Common-mode capacitance of n2
+   The slave's second node carries the floating C2 array and only
+   parasitic capacitance to ground, and its common-mode loop, driven by the
+   CMFB of two unit OTAs together, had 42 to 44 deg of phase margin at
+   ff_cold against at least 45. The C2 array now holds one grounded unit on
+   each side at the ends of its row, PABBAN, with the MIM's bottom plate on
+   VSS so that the node sees the top plate. Each grounded bottom plate joins
+   the end dummy's, whose tab runs on to the VSS ring, and each strap stops
+   short of the other side's grounded unit. The two grounded units count
+   half a unit differentially.
+
+   A unit of 17.64 um meets the 2.1134 pF target with four and a half units
+   by the kit's area and edge terms. The four 18.77 um units of the former
+   array held 2.1259 pF by the same terms, where the table of
+   cells/capacitors.py gave 2.1139 pF from the area term alone. With
+   17.64 um the extracted array held 0.35% less differentially, and the
+   quadrature edge rose 0.20% at tt and 0.18% at ff_hot. The unit is now
+   17.67 um, which keeps the extracted differential capacitance within
+   0.02%.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Former array
+        - Grounded units
+      * - Plate-to-plate, extracted, tt
+        - 2.1352 pF
+        - 1.8974 pF
+      * - Each plate to ground, extracted, tt
+        - 16.5 to 17.7 fF
+        - 492 fF
+      * - Differential, extracted, tt
+        - 2.1438 pF
+        - 2.1434 pF
+      * - Quadrature edge, tt, input at VCM
+        - 0.9916 MHz
+        - 0.9917 MHz
+      * - Quadrature edge, ff_hot, input at VCM
+        - 0.9346 MHz
+        - 0.9346 MHz
+
+   Each plate's 492 fF is its grounded unit of 471 fF and 21 fF of bottom
+   plates and straps beside it (cap_c2 bench). The array measures
+   177.4 x 77.0 um, and its plate-to-plate row reads 0.75% at ff_cold. The
+   model reads the grounded units through each plate's ground term of its
+   loads run, and its mismatch scales the floating units only.
+
 Benches
 -------
 

@@ -431,10 +431,14 @@ def draw_capacitor(layout, name):
     The P strap runs above the row and the N strap below it, both on
     TopMetal1. A units tab their top plate (TopMetal1) up and their bottom
     plate (Metal5) down, B units the other way, and a Metal5 tab meets its
-    strap through one TopVia1.
+    strap through one TopVia1. A grounded unit at a row end tabs its top
+    plate to its own side's strap and joins its bottom plate sideways to
+    the end dummy's, whose tab runs on to the VSS ring. The other side's
+    strap stops short of that unit.
     """
     unit = capacitors.ARRAYS[name]["unit"]
-    columns = len(capacitors.PATTERN)
+    sites = capacitors.sites(name)
+    columns = len(sites)
     top = layout.create_cell(name)
     cmim = device(layout, "cmim", w=f"{unit:g}u", l=f"{unit:g}u")
     pitch = unit + GAP
@@ -442,15 +446,20 @@ def draw_capacitor(layout, name):
     lift = unit + 2 * SIDE + BUS
 
     # straps
-    first = unit / 2 - tab
-    last = (columns - 1) * pitch + unit / 2 + tab
-    p_strap = (first, unit + SIDE, last, unit + SIDE + BUS)
-    n_strap = (first, -SIDE - BUS, last, -SIDE)
+    # Each strap spans the units that reach it.
+    def span(skip):
+        used = [column for column, which in sites if which != skip]
+        return min(used) * pitch + unit / 2 - tab, max(used) * pitch + unit / 2 + tab
+
+    p_first, p_last = span("N")
+    n_first, n_last = span("P")
+    p_strap = (p_first, unit + SIDE, p_last, unit + SIDE + BUS)
+    n_strap = (n_first, -SIDE - BUS, n_last, -SIDE)
     grid_rectangle(top, "TopMetal1", *p_strap)
     grid_rectangle(top, "TopMetal1", *n_strap)
 
     # active row
-    for column, which in capacitors.sites(name):
+    for column, which in sites:
         x = column * pitch
         middle = x + unit / 2
         place(top, cmim, x, 0)
@@ -458,10 +467,19 @@ def draw_capacitor(layout, name):
             grid_rectangle(top, "TopMetal1", middle - tab, unit - 1.0, middle + tab, p_strap[3])
             grid_rectangle(top, "Metal5", middle - tab, n_strap[1], middle + tab, 0)
             top_via(top, middle, -SIDE - tab)
-        else:
+        elif which == "B":
             grid_rectangle(top, "TopMetal1", middle - tab, n_strap[1], middle + tab, 1.0)
             grid_rectangle(top, "Metal5", middle - tab, unit, middle + tab, p_strap[3])
             top_via(top, middle, unit + SIDE + tab)
+        elif which == "P":
+            grid_rectangle(top, "TopMetal1", middle - tab, unit - 1.0, middle + tab, p_strap[3])
+        else:
+            grid_rectangle(top, "TopMetal1", middle - tab, n_strap[1], middle + tab, 1.0)
+
+        # grounded bottom plate to the end dummy
+        if which in "PN":
+            edge, reach = (x, x - GAP) if column == 0 else (x + unit, x + unit + GAP)
+            grid_rectangle(top, "Metal5", reach, unit / 2 - tab, edge, unit / 2 + tab)
 
     # dummy ring and its tabs
     # Each dummy ties both plates outward to the VSS ring.

@@ -77,13 +77,18 @@ def unit_devices(netlist_text):
 
 
 def cmim_units(netlist_text, name):
-    """Active cap_cmim units of an array as (width, length), those with a plate on P or N."""
+    """Floating cap_cmim units of an array as (width, length), those between P and N.
+
+    Dummies and grounded units have a plate on VSS. A grounded unit's
+    capacitance reaches the model through the plates' ground terms of the
+    loads run, which the mismatch scale does not touch.
+    """
     units = []
     for line in subcircuit(netlist_text, name):
         words = line.split()
         if len(words) < 4 or words[3] != "cap_cmim":
             continue
-        if "VSS" in words[1:3] and words[1] == words[2]:
+        if "VSS" in words[1:3]:
             continue
         sizes = {key.lower(): float(value) * SCALE[unit.lower() if unit else None]
                  for key, value, unit in SIZE.findall(line)}

@@ -24,6 +24,9 @@ def test_halves_share_centre(name):
     assert len(halves["A"]) == len(halves["B"]) > 0
     centre = sum(halves["A"]) / len(halves["A"])
     assert centre == sum(halves["B"]) / len(halves["B"]) == (len(sites) - 1) / 2
+    grounded = [column for column, kind in sites if kind in "PN"]
+    if grounded:
+        assert sum(grounded) / len(grounded) == centre
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -40,11 +43,39 @@ def test_netlist_plates(name):
     lines = capacitors.netlist(name).splitlines()
     units = [line.split() for line in lines if line.startswith("x")]
     plates = [tuple(fields[1:3]) for fields in units]
-    columns = len(capacitors.sites(name))
-    assert plates.count(("P", "N")) == plates.count(("N", "P")) == columns // 2
+    kinds = [kind for _, kind in capacitors.sites(name)]
+    assert plates.count(("P", "N")) == kinds.count("A")
+    assert plates.count(("N", "P")) == kinds.count("B")
+    assert plates.count(("P", "VSS")) == kinds.count("P")
+    assert plates.count(("N", "VSS")) == kinds.count("N")
     assert plates.count(("VSS", "VSS")) == len(capacitors.dummies(name))
+    assert len(plates) == len(kinds) + len(capacitors.dummies(name))
     unit = f"w={capacitors.ARRAYS[name]['unit']:g}u"
     assert all(fields[3] == "cap_cmim" and fields[4] == unit for fields in units)
+
+
+def test_c2_holds_grounded_units():
+    kinds = [kind for _, kind in capacitors.sites("cap_c2")]
+    assert kinds.count("P") == kinds.count("N") == 1
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_grounded_units_mirror(name):
+    sites = capacitors.sites(name)
+    grounded = {kind: [column for column, which in sites if which == kind] for kind in "PN"}
+    assert len(grounded["P"]) == len(grounded["N"]) <= 1
+    last = len(sites) - 1
+    for column in grounded["P"]:
+        assert last - column in grounded["N"]
+        assert column in (0, last)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_floating_halves_mirror(name):
+    row = capacitors.ARRAYS[name]["row"]
+    floating = "".join(kind for kind in row if kind in "AB")
+    assert floating == floating[::-1]
+    assert len(floating) == 4
 
 
 def test_unknown_array_fails(tmp_path):

@@ -226,6 +226,12 @@ def test_array_sigma_averages_its_units():
     assert array_sigma([(side, side)] * 4, 0.01) == pytest.approx(0.01 / 20 / 2)
 
 
+def test_array_units_are_the_floating_ones():
+    netlist = (ROOT / "cells" / "cap_c2.spice").read_text()
+    units = block_runs.cmim_units(netlist, "cap_c2")
+    assert len(units) == 4 and len(set(units)) == 1
+
+
 def test_node_level_is_the_mean_of_its_drivers():
     names = ["xmt1"]
     sensitivity = Sensitivity({"xmt1": 0.0}, {"xmt1": 0.0}, {"xmt1": 1.0}, {"xmt1": 0.0}, -2.0, 0.0)

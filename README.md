@@ -142,11 +142,15 @@ signoff judges on DRC, LVS and one row simulated on its extracted netlist.
 |---|---|---|---|
 | ota | 62.2 x 133.4 um | CMFB phase margin at tt, at least 45 deg | 67.1 deg (schematic 65.7) |
 | cap_c1 | 164.4 x 92.2 um | plate-to-plate capacitance within 1% of its units | 0.52% at ff_cold |
-| cap_c2 | 141.1 x 80.6 um | plate-to-plate capacitance within 1% of its units | 0.65% at ff_cold |
+| cap_c2 | 177.4 x 77.0 um | plate-to-plate capacitance within 1% of its floating units | 0.75% at ff_cold |
 | cap_c3 | 153.8 x 86.9 um | plate-to-plate capacitance within 1% of its units | 0.47% at ff_cold |
 
-The figures come from `signoff run signoff/CELL.toml` on each leaf before
-the CI run. The macro's benches simulate all four leaves extracted. For the
+The figures come from `signoff run signoff/CELL.toml` on each leaf. Each
+capacitor array is a row of four floating units in a ring of dummy units.
+The C2 array also holds, at the ends of its row, one unit from each plate to
+VSS, which gives the slave's second node the common-mode capacitance that
+its loop needs. The CI run of the results above predates these two units.
+The macro's benches simulate all four leaves extracted. For the
 unit OTA, `make ota-netlist` joins the fingers of each device in Magic's
 netlist back into the schematic's device with layout/join_fingers.py and
 keeps every extracted capacitance, so the benches' device probes still find
