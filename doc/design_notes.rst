@@ -598,6 +598,11 @@ Common-mode capacitance of n2
    model reads the grounded units through each plate's ground term of its
    loads run, and its mismatch scales the floating units only.
 
+   The cmfb bench then gives n2 at least 65.0 deg, at ff_cold, its worst
+   corner. The worst node is now n1,
+   with 49.4 deg at ff_cold and Vtune 0.55 V (``signoff sim`` of the cmfb
+   bench at each corner, unit OTA and arrays extracted).
+
 Benches
 -------
 

@@ -396,3 +396,10 @@ above.
      - low
      - The tail law subtracts 4% less of the Vgs current.
      - Row locked_hd3 in the lock bench.
+   * - L2
+     - Two units drive the slave's n2, whose floating C2 leaves only
+       parasitic common-mode capacitance, and its common-mode loop has
+       41.5 deg at ff_cold.
+     - low
+     - One grounded C2 unit on each side.
+     - Every node in place, cmfb bench.
