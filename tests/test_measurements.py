@@ -162,6 +162,15 @@ def hd3_control():
     return transient + group("hd3.sp", "third harmonic by correlation")
 
 
+def lock_hd3_control():
+    transient = [line for line in preamble("lock.sp") if line.startswith("tran ")]
+    return transient + group("lock.sp", "third harmonic after lock")
+
+
+HD3_CONTROLS = pytest.mark.parametrize("control", [hd3_control, lock_hd3_control], ids=["hd3", "lock"])
+
+
+@HD3_CONTROLS
 @pytest.mark.parametrize(
     "first, third_dbc, first_phase, third_phase, expected_dbc",
     [
@@ -173,7 +182,7 @@ def hd3_control():
     ],
     ids=["46_dbc", "30_dbc", "swapped", "cosine_fundamental", "shifted_fundamental"],
 )
-def test_third_harmonic(first, third_dbc, first_phase, third_phase, expected_dbc):
+def test_third_harmonic(control, first, third_dbc, first_phase, third_phase, expected_dbc):
     # The slave shifts the phase of the fundamental, and the figure must not depend on it.
     params = {
         "first": first,
@@ -181,49 +190,7 @@ def test_third_harmonic(first, third_dbc, first_phase, third_phase, expected_dbc
         "first_phase": first_phase,
         "third_phase": third_phase,
     }
-    figures = run(["harmonic_output.sp"], hd3_control(), params)
-    assert figures["hd3_dbc"] == pytest.approx(expected_dbc, abs=0.2)
-    assert figures["output_peak_mv"] == pytest.approx(first * 1e3, rel=0.002)
-
-
-def test_flat_output_has_no_third_harmonic():
-    params = {"first": 0, "third": 0, "first_phase": 0, "third_phase": 0}
-    figures = run(["harmonic_output.sp"], hd3_control(), params)
-    with pytest.raises(MeasurementError):
-        figures["hd3_dbc"]
-
-
-def test_missing_output_has_no_third_harmonic():
-    figures = run(["source_only.sp"], hd3_control())
-    with pytest.raises(MeasurementError):
-        figures["hd3_dbc"]
-
-
-# third harmonic after lock
-
-def lock_hd3_control():
-    transient = [line for line in preamble("lock.sp") if line.startswith("tran ")]
-    return transient + group("lock.sp", "third harmonic after lock")
-
-
-@pytest.mark.parametrize(
-    "first, third_dbc, first_phase, third_phase, expected_dbc",
-    [
-        (0.075, -46, 0, 0, -46),
-        (0.075, -38, 0, 0, -38),
-        (0.075 * 10 ** (-46 / 20), 46, 0, 0, 46),
-        (0.075, -46, 40, 200, -46),
-    ],
-    ids=["46_dbc", "38_dbc", "swapped", "shifted_fundamental"],
-)
-def test_third_harmonic_after_lock(first, third_dbc, first_phase, third_phase, expected_dbc):
-    params = {
-        "first": first,
-        "third": first * 10 ** (third_dbc / 20),
-        "first_phase": first_phase,
-        "third_phase": third_phase,
-    }
-    figures = run(["harmonic_output.sp"], lock_hd3_control(), params)
+    figures = run(["harmonic_output.sp"], control(), params)
     assert figures["hd3_dbc"] == pytest.approx(expected_dbc, abs=0.2)
     assert figures["output_peak_mv"] == pytest.approx(first * 1e3, rel=0.002)
 
@@ -235,15 +202,17 @@ def test_third_harmonic_after_lock_leaves_the_start_out():
     assert figures["hd3_dbc"] == pytest.approx(-46, abs=0.2)
 
 
-def test_flat_output_has_no_third_harmonic_after_lock():
+@HD3_CONTROLS
+def test_flat_output_has_no_third_harmonic(control):
     params = {"first": 0, "third": 0, "first_phase": 0, "third_phase": 0}
-    figures = run(["harmonic_output.sp"], lock_hd3_control(), params)
+    figures = run(["harmonic_output.sp"], control(), params)
     with pytest.raises(MeasurementError):
         figures["hd3_dbc"]
 
 
-def test_missing_output_has_no_third_harmonic_after_lock():
-    figures = run(["source_only.sp"], lock_hd3_control())
+@HD3_CONTROLS
+def test_missing_output_has_no_third_harmonic(control):
+    figures = run(["source_only.sp"], control())
     with pytest.raises(MeasurementError):
         figures["hd3_dbc"]
 
