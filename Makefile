@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 
 CONFIG := signoff/megaf.toml
 REF_CONFIG := signoff/megaf_ref.toml
+LEAVES := ota cap_c1 cap_c2 cap_c3
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := cmfb bias quadrature hd3 integrator refdet loop
 MC_CORNERS := ss_cold ss_hot
@@ -19,20 +20,21 @@ all: seq
 typ: seq ota-netlist
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
-# The drawn leaves' own configurations run first. The macro's two then run
-# side by side, the lost-REF cases on 2 cores and the rest on 6, and their
-# logs follow, the macro's last, since CI reads the verdict from the last line.
-# Ten runs on the 8 cores slowed the lock and wake runs past their time-outs.
+# The macro's two configurations run side by side, the lost-REF cases on 2
+# cores and the rest on 6, with the drawn leaves' own configurations one after
+# another beside them. The logs follow in that order, the macro's last, since
+# CI reads the verdict from the last line. Ten runs on the 8 cores slowed the
+# lock and wake runs past their time-outs, while the leaves' one extra run
+# lasts about five minutes.
 test: unit seq layout ota-netlist
-	$(SIGNOFF) run signoff/ota.toml
-	$(SIGNOFF) run signoff/cap_c1.toml
-	$(SIGNOFF) run signoff/cap_c2.toml
-	$(SIGNOFF) run signoff/cap_c3.toml
+	(status=0; for leaf in $(LEAVES); do $(SIGNOFF) run signoff/$$leaf.toml || status=1; done; exit $$status) \
+		> build/leaves.log 2>&1 & leaves_pid=$$!; \
 	$(SIGNOFF) run $(REF_CONFIG) -j 2 > build/megaf_ref.log 2>&1 & ref_pid=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j 6 > build/megaf.log 2>&1; main_status=$$?; \
+	wait $$leaves_pid; leaves_status=$$?; \
 	wait $$ref_pid; ref_status=$$?; \
-	cat build/megaf_ref.log build/megaf.log; \
-	test $$ref_status -eq 0 && test $$main_status -eq 0
+	cat build/leaves.log build/megaf_ref.log build/megaf.log; \
+	test $$leaves_status -eq 0 && test $$ref_status -eq 0 && test $$main_status -eq 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
