@@ -56,26 +56,27 @@ distance from the worst figure to its limit.
 
 | Row | Limit | Worst figure | At | Margin | Bench | Status |
 |---|---|---|---|---|---|---|
-| edge_tt | 0.94 to 1.06 MHz | 0.984 MHz | tt | 4.4% | lock | met |
-| edge | 0.94 to 1.06 MHz | 0.936 MHz (highest 1.059 at ss_cold) | ff_hot | | lock | missed |
-| edge_low_supply (project) | 0.94 to 1.06 MHz | 0.906 MHz | ff_hot, 1.08 V | | quadrature | missed |
-| ripple | at most 1.0 dB | 0.76 dB | ss_cold | 0.24 dB | lock | met |
-| attenuation | at least 38 dB | 44.1 dB | ss_cold | 6.1 dB | lock | met |
+| edge_tt | 0.94 to 1.06 MHz | 0.983 MHz | tt | 4.3% | lock | met |
+| edge | 0.94 to 1.06 MHz | 0.936 MHz (highest 1.049 at ss_cold) | ff_hot | | lock | missed |
+| edge_low_supply (project) | 0.94 to 1.06 MHz | 0.905 MHz | ff_hot, 1.08 V | | quadrature | missed |
+| ripple | at most 1.0 dB | 0.72 dB | ss_cold | 0.28 dB | lock | met |
+| attenuation | at least 38 dB | 44.3 dB | ss_cold | 6.3 dB | lock | met |
 | cold_start | at most 150 us | 128.5 us | tt | 21.5 us | lock | met |
-| supply | at most 260 uA | 250.7 uA | tt | 9.3 uA | lock | met |
-| hd3 | at most -40 dBc | -40.2 dBc | ss_cold | 0.2 dB | hd3 | met |
-| noise (stretch) | at most 150 uV | 241 uV | ff_hot | | quadrature | missed |
+| supply | at most 260 uA | 256.4 uA | tt | 3.6 uA | lock | met |
+| hd3 | at most -40 dBc | -42.2 dBc | ss_cold | 2.2 dB | hd3 | met |
+| locked_hd3 (project) | at most -40 dBc | -42.0 dBc | ss_cold | 2.0 dB | lock | met |
+| noise (stretch) | at most 150 uV | 242 uV | ff_hot | | quadrature | missed |
 | wake_edge | 0.94 to 1.06 MHz | 0.937 MHz | ff_hot, 125 C | | wake | missed |
 | wake_ready | at most 10 us | 6.5 us | ss_hot, 125 C | 3.5 us | wake | met |
 | sleep_current (stretch) | at most 1 uA | 1.49 uA | ff_hot, 125 C | | wake | missed |
-| mismatch_edge | 0.94 to 1.06 MHz | 1.051 MHz | ss_cold, sample 12 of 30 | 0.9% | quadrature | met |
-| model_edge | within 2% | -0.043% | ff_cold | 1.96% | model | met |
+| mismatch_edge | 0.94 to 1.06 MHz | 1.048 MHz | ss_cold, sample 12 of 30 | 1.2% | quadrature | met |
+| model_edge | within 2% | -0.045% | ff_cold | 1.96% | model | met |
 | model_yield | at least 99% | 100% | ss_cold and ss_hot | 1% | model | met |
-| cmfb_stability | at least 45 deg | 61.4 deg | ff_cold | 16.4 deg | cmfb | met |
-| gm_rout (project) | at least 400 | 43 | ff_hot, Vtune 0.55 V | | cmfb | missed |
+| cmfb_stability | at least 45 deg | 49.4 deg | ff_cold, node n1, Vtune 0.55 V | 4.4 deg | cmfb | met |
+| gm_rout (project) | at least 400 | 42 | ff_hot, Vtune 0.55 V | | cmfb | missed |
 | gm_rout_low_supply (project) | at least 400 | 38 | ff_hot, 1.08 V | | cmfb | missed |
-| excess_delay (project) | at most 0.5 ns | 2.73 ns | ff_hot | | cmfb | missed |
-| loop_stability | at most 20% | 14.7% | ff_cold | 5.3% | loop | met |
+| excess_delay (project) | at most 0.5 ns | 2.75 ns | ff_hot | | cmfb | missed |
+| loop_stability | at most 20% | 16.0% | ff_cold | 4.0% | loop | met |
 | bias_startup | at most 3 us | 0.28 us | ss_hot | 2.7 us | bias | met |
 | sequencer_bench | no failure | 0 | logic | | sequencer | met |
 | flow_setup | at least 0 ns | 9.363 ns | slow and fast | 9.363 ns | flow | met |
@@ -83,17 +84,17 @@ distance from the worst figure to its limit.
 | flow_violations | none | 0 | routed sequencer | | flow | met |
 | refstop_ready_low (project) | at most 3 us | 2.2 us | tt | 0.8 us | refstop | met |
 | refstop_cold_path (project) | 120 to 150 us | 130.0 us | tt | 10 us | refstop | met |
-| refstop_edge (project) | 0.94 to 1.06 MHz | 0.986 MHz | tt | 4.9% | refstop | met |
-| residual_error (project) | within 0.5% | +2.82% | ss_cold | | lock | missed |
-| preset_error (project) | within 30 mV | -227 mV | ss_hot | | lock | missed |
-| wake_output_error (project) | at most 1 mV | 0.19 mV | tt, 125 C | 0.81 mV | wake | met |
+| refstop_edge (project) | 0.94 to 1.06 MHz | 0.985 MHz | tt | 4.5% | refstop | met |
+| residual_error (project) | within 0.5% | +2.20% | ss_cold | | lock | missed |
+| preset_error (project) | within 30 mV | -225 mV | ss_hot | | lock | missed |
+| wake_output_error (project) | at most 1 mV | 0.19 mV | ss_hot, 125 C | 0.81 mV | wake | met |
 | refgap_ready (project) | at least 0.6 V | 1.20 V | tt | 0.6 V | refgap | met |
-| refgap_edge (project) | 0.94 to 1.06 MHz | 0.981 MHz | tt | 4.3% | refgap | met |
+| refgap_edge (project) | 0.94 to 1.06 MHz | 0.980 MHz | tt | 4.0% | refgap | met |
 | refgap_sleep (project) | at most 1 uA | 0.13 uA | tt | 0.87 uA | refgap | met |
-| cm_hd3 (project) | at most -40 dBc | -38.9 dBc | ss_cold, input 30 mV low | | hd3 | missed |
+| cm_hd3 (project) | at most -40 dBc | -40.7 dBc | ss_cold, input 30 mV low | 0.7 dB | hd3 | met |
 | cm_edge (project) | 0.94 to 1.06 MHz | 0.930 MHz | ff_hot, input 30 mV low | | quadrature | missed |
-| cm_ripple (project) | at most 1.0 dB | 0.79 dB | ss_cold, input 30 mV high | 0.21 dB | quadrature | met |
-| bias_lines (project) | at most 3 us | 3.26 us | ss_hot | | bias | missed |
+| cm_ripple (project) | at most 1.0 dB | 0.77 dB | ss_cold, input 30 mV low | 0.23 dB | quadrature | met |
+| bias_lines (project) | at most 3 us | 3.29 us | ss_hot | | bias | missed |
 | cascode_buffer_offset (project) | within 10 mV | +3.5 mV | ff_hot | 6.5 mV | bias | met |
 | latchup_tie_distance (project) | at most 20 um | 12.1 um | drawn leaves | 7.9 um | rules | met |
 | wide_metal_margin (project) | at least 0 um | 0.8 um | drawn leaves | 0.8 um | rules | met |
@@ -101,15 +102,16 @@ distance from the worst figure to its limit.
 
 The refstop and refgap rows belong to the configuration
 signoff/megaf_ref.toml, and all others to signoff/megaf.toml. The locked
-Vtune, the triode gate line, sits at 0.684 V at tt, 0.818 V at ss_cold,
-0.895 V at ss_hot, 0.590 V at ff_cold and 0.642 V at ff_hot (lock bench).
-At ss_hot that is 15 mV above VDD - 0.2 V.
+Vtune, the triode gate line, sits at 0.683 V at tt, 0.801 V at ss_cold,
+0.892 V at ss_hot, 0.589 V at ff_cold and 0.642 V at ff_hot (lock bench).
+At ss_hot that is 12 mV above VDD - 0.2 V.
 
 The 200-sample mismatch runs of `make mc` are in runs/mc/, with a sigma of
 the edge of 1.09% at ss_cold and 0.78% at ss_hot and no sample outside the
-limits. In the CI run the model's 200 samples give 0.88% at ss_cold and
-0.61% at ss_hot, against 1.03% and 0.60% over the quadrature bench's 30
-samples at the same corners. The crossings of `make corners` are recorded in runs/corners/ on the
+limits. In the CI run the model's 200 samples give 0.93% at ss_cold and
+0.63% at ss_hot, against 1.06% and 0.62% over the quadrature bench's 30
+samples at the same corners. The runs/mc/ samples simulated an earlier
+circuit, with the unit OTA's schematic, and have not been run again. The crossings of `make corners` are recorded in runs/corners/ on the
 schematic circuit before the layouts, where the quadrature edge at ff, 1.08 V
 and 125 C falls to 0.922 MHz. That case is now the row edge_low_supply on the
 drawn core.
@@ -124,10 +126,10 @@ sequencer bench.
 
 Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, and the attempts at the rows not met are in
-runs/attempts/. The edge rows are missed at ff_hot, where the unit's Gm Rout of 44 to 56
+runs/attempts/. The edge rows are missed at ff_hot, where the unit's Gm Rout of 42 to 55
 pulls the edge down and the OTA's extracted wiring loads the slave's first
-node more than the master's nodes (runs/ota_in_macro.md), and at ss_cold,
-where the loop's residual of +2.8% pushes it up. Gain-boosted unit OTAs and
+node more than the master's nodes (runs/ota_in_macro.md). At ss_cold the
+loop's residual of +2.2% lifts the locked edge to 1.049 MHz. Gain-boosted unit OTAs and
 a translinear tail law of the revised plan were tried on the schematic and
 are not built yet, since none met the unit's Gm Rout at the hot corners
 (runs/attempts/gm_rout.md, excess_delay.md and pair_gm_ratio.md).
@@ -140,17 +142,17 @@ signoff judges on DRC, LVS and one row simulated on its extracted netlist.
 
 | Leaf | Size | Row | Figure, extracted |
 |---|---|---|---|
-| ota | 62.2 x 133.4 um | CMFB phase margin at tt, at least 45 deg | 67.1 deg (schematic 65.7) |
-| cap_c1 | 164.4 x 92.2 um | plate-to-plate capacitance within 1% of its units | 0.52% at ff_cold |
+| ota | 62.2 x 133.4 um | CMFB phase margin at tt, every node of slave and master in place, at least 45 deg | 54.5 deg |
+| cap_c1 | 163.7 x 91.8 um | plate-to-plate capacitance within 1% of its units | 0.54% at ff_cold |
 | cap_c2 | 177.4 x 77.0 um | plate-to-plate capacitance within 1% of its floating units | 0.75% at ff_cold |
-| cap_c3 | 153.8 x 86.9 um | plate-to-plate capacitance within 1% of its units | 0.47% at ff_cold |
+| cap_c3 | 153.2 x 86.6 um | plate-to-plate capacitance within 1% of its units | 0.49% at ff_cold |
 
-The figures come from `signoff run signoff/CELL.toml` on each leaf. Each
-capacitor array is a row of four floating units in a ring of dummy units.
-The C2 array also holds, at the ends of its row, one unit from each plate to
-VSS, which gives the slave's second node the common-mode capacitance that
-its loop needs. The CI run of the results above predates these two units.
-The macro's benches simulate all four leaves extracted. For the
+The figures come from `signoff run signoff/CELL.toml` on each leaf in the
+CI run. Each capacitor array is a row of four floating units in a ring of
+dummy units. The C2 array also holds, at the ends of its row, one unit from
+each plate to VSS, which gives the slave's second node the common-mode
+capacitance that its loop needs. The macro's benches simulate all four
+leaves extracted. For the
 unit OTA, `make ota-netlist` joins the fingers of each device in Magic's
 netlist back into the schematic's device with layout/join_fingers.py and
 keeps every extracted capacitance, so the benches' device probes still find
@@ -180,7 +182,7 @@ Two commands set up and check the design on a fresh machine:
 
 ```
 make typ     # the whole macro at the typical corner: cold start, lock and the locked response
-make test    # unit tests, the drawn leaves' configurations, then signoff/megaf_ref.toml and signoff/megaf.toml side by side
+make test    # unit tests, then the drawn leaves' configurations, signoff/megaf_ref.toml and signoff/megaf.toml side by side
 ```
 
 The project needs ngspice, Icarus Verilog, OpenROAD, Yosys and KLayout with

@@ -103,3 +103,18 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | sign-off verdict | SIGNOFF OPEN for megaf, 23 of 34 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
 
 Every row of the runs above gave the same figure, to the digits that the README prints. The new rows were missed and are listed in signoff/pending: gm_rout 43.1 at ff_hot (79.4 at ss_hot, 361 at ss_cold, 378 at tt, 681 at ff_cold), gm_rout_low_supply 38.3 and excess_delay 1.88 to 2.73 ns. The pair's gm is 87.9 uS at ss_hot and 112.0 uS at ff_cold, a ratio of 0.78. The five lock runs ended between 577 and 645 s after the start of .ci/run, the three wake runs between 1247 and 1500 s and the five model runs between 1392 and 1515 s. The spec check took 1779 s and the four planted faults then took 762 s. The times are read from the run folders' files.
+
+## CI run with the locked HD3 row and the grounded C2 units
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that runs the hd3 and lock benches' third-harmonic measurements through one set of tests. Against the run above, the lock bench carries the hd3 row's tone after READY with the project row locked_hd3, the tail law subtracts 0.96 of the Vgs current, the cmfb bench reads the common-mode loop of every node of the slave and the master in place by double injection, and the C2 array holds one grounded unit on each side. Every bench of the macro simulates the unit OTA and the three capacitor arrays extracted, as in the runs above.
+
+| Item | Result |
+|---|---|
+| exit status | 0 |
+| wall time | 3597 s (60 minutes) |
+| unit and measurement tests | 350 passed |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3; the planted layout fault substrate_ties_at_ends was caught by the OTA's DRC |
+| lost-REF cases | SIGNOFF PASS for megaf_ref, its six rows met |
+| sign-off verdict | SIGNOFF OPEN for megaf, 25 of 35 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
+
+The rows locked_hd3 (-42.0 dBc at ss_cold), hd3 (-42.2 dBc), cm_hd3 (-40.7 dBc) and cmfb_stability (49.4 deg at ff_cold, node n1) were met. The drawn OTA's own configuration ran the cmfb bench in place for 245 s, against a few seconds before. The five lock runs ended between 1066 and 1198 s after the start of .ci/run, the three wake runs between 1789 and 2229 s and the five model runs between 1970 and 2142 s. The spec check took 2272 s and the four planted faults then took 1010 s, of which cascode_buffer_length took 1008 s: with the collapsed VBCN every one of the cmfb bench's 21 operating points at each corner falls back to ngspice's transient operating point, about 25 s each at ff_cold. The times are read from the run folders' files. The figures of the README and the datasheet come from this run.
