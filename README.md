@@ -169,7 +169,7 @@ described in doc/layout_rules.rst.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | input | differential input, common mode within 30 mV of VCM |
-| OUTP, OUTN | output | differential output, 0 dB passband gain, rated for 1 pF to ground on each side |
+| OUTP, OUTN | output | differential output with 0 dB passband gain when the input common mode is at VCM (-0.42 to -0.02 dB over the corners) and -2.21 to +1.49 dB when it is 30 mV from VCM (quadrature bench, CI run). Rated for 1 pF of cap_cmim to ground on each side (25.77 um square), which the last ladder capacitor includes and whose corner the figures follow. A lighter load raises the edge. |
 | VCM | output | common-mode level of input and output, for the driving stage |
 | REF | input | 1 MHz CMOS reference clock, 50% duty cycle |
 | EN | input | high to run, low to sleep, asynchronous |
