@@ -117,4 +117,19 @@ The whole of .ci/run was run again, in the same way, on a clean clone of the com
 | lost-REF cases | SIGNOFF PASS for megaf_ref, its six rows met |
 | sign-off verdict | SIGNOFF OPEN for megaf, 25 of 35 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
 
-The rows locked_hd3 (-42.0 dBc at ss_cold), hd3 (-42.2 dBc), cm_hd3 (-40.7 dBc) and cmfb_stability (49.4 deg at ff_cold, node n1) were met. The drawn OTA's own configuration ran the cmfb bench in place for 245 s, against a few seconds before. The five lock runs ended between 1066 and 1198 s after the start of .ci/run, the three wake runs between 1789 and 2229 s and the five model runs between 1970 and 2142 s. The spec check took 2272 s and the four planted faults then took 1010 s, of which cascode_buffer_length took 1008 s: with the collapsed VBCN every one of the cmfb bench's 21 operating points at each corner falls back to ngspice's transient operating point, about 25 s each at ff_cold. The times are read from the run folders' files. The figures of the README and the datasheet come from this run.
+The rows locked_hd3 (-42.0 dBc at ss_cold), hd3 (-42.2 dBc), cm_hd3 (-40.7 dBc) and cmfb_stability (49.4 deg at ff_cold, node n1) were met. The drawn OTA's own configuration ran the cmfb bench in place for 245 s, against a few seconds before. The five lock runs ended between 1066 and 1198 s after the start of .ci/run, the three wake runs between 1789 and 2229 s and the five model runs between 1970 and 2142 s. The spec check took 2272 s and the four planted faults then took 1010 s, of which cascode_buffer_length took 1008 s: with the collapsed VBCN every one of the cmfb bench's 21 operating points at each corner falls back to ngspice's transient operating point, about 25 s each at ff_cold. The times are read from the run folders' files. The figures of the README and the datasheet come from this run, and the run below gave the same.
+
+## CI run with the leaves beside the macro
+
+The whole of .ci/run was run again, in the same way, on a clean clone of the commit that states the output load and the passband gain over the input common-mode window. Against the run above, the Makefile runs the four drawn leaves' configurations one after another beside the macro's two instead of before them, and the other commits since change only documents. Every figure of the rows that the README lists, at every corner, was compared with the run above and was the same to the digits that the runs print.
+
+| Item | Result |
+|---|---|
+| exit status | 0 |
+| wall time | 4029 s (67 minutes) |
+| unit and measurement tests | 350 passed in 46.6 s, against 33.1 s in the run above |
+| drawn leaves | SIGNOFF PASS for ota, cap_c1, cap_c2 and cap_c3; the planted layout fault substrate_ties_at_ends was caught by the OTA's DRC |
+| lost-REF cases | SIGNOFF PASS for megaf_ref, its six rows met |
+| sign-off verdict | SIGNOFF OPEN for megaf, 25 of 35 spec items passed, every failing item on signoff/pending; all four planted faults were caught |
+
+The machine ran slower than in the run above: the unit tests, which run alone, took 1.41 times as long, the drawn OTA's cmfb run 1.53 times (375 s) and the macro's spec check 1.30 times (2954 s), so the wall time does not measure the change of the Makefile by itself. The five lock runs ended between 1222 and 1382 s after the start of .ci/run, the three wake runs between 2125 and 2654 s, the five model runs between 2376 and 2536 s and the lost-REF cases at 1905 s. The four planted faults took 1017 s. The wake runs start only when lock runs free their cores, since the tool starts the rows' runs in their order on the macro's 6 cores, so the lock and wake transients follow one another on the critical path. The times are read from the run folders' files.
