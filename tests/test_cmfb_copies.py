@@ -1,4 +1,5 @@
 import pathlib
+import sys
 
 import pytest
 
@@ -7,19 +8,13 @@ from bench_control import group
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cmfb.sp"
 COPIES = [("slave", "slave_open"), ("master", "master_open")]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import join_fingers  # noqa: E402
 
 
 def statements(path):
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return [line.lower().split() for line in lines]
+    return [text.lower().split() for _, text in join_fingers.lines(path)]
 
 
 def subcircuit(path, name):
